@@ -1,0 +1,36 @@
+CELLS := inlat__latch_1 inlat__rdrv_1 inlat__tap_1
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+PACKAGE := $(wildcard inlat/*.tcl)
+
+SPICE := $(CELLS:%=build/spice/%.spice)
+MAG := $(CELLS:%=build/mag/%.mag)
+LEF := $(CELLS:%=build/lef/%.lef)
+
+.PHONY: all test tests signoff clean
+.DELETE_ON_ERROR:
+
+all: $(SPICE) $(MAG) $(LEF)
+
+define cell_rules
+build/spice/$(1).spice: cells/$(1)/$(1).sch cells/$(1)/$(1).sym mk/netlist.sh
+	mk/netlist.sh $(1) build/spice
+
+build/mag/$(1).mag build/lef/$(1).lef &: cells/$(1)/$(1).tcl build/spice/$(1).spice $(PACKAGE)
+	mkdir -p build/log && rm -f build/mag/$(1).mag build/lef/$(1).lef
+	$(MAGIC) $$< </dev/null >build/log/$(1).magic 2>&1
+	@if grep -q "^Error\|^Usage" build/log/$(1).magic || ! grep -q "^MACRO $(1)$$$$" build/lef/$(1).lef; then \
+	  tail -20 build/log/$(1).magic; rm -f build/mag/$(1).mag build/lef/$(1).lef; exit 1; fi
+endef
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+
+test: tests signoff
+
+tests: all
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run signoff/inlat_cells.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,100 @@
+Design review
+=============
+
+Before any design work the plan was reviewed by reviewers who had no part in it, and a second review added the cases C1 and C2.
+Every finding was fixed in the plan, and the table keeps each failing case with its severity, its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 8 30 18
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1, TSPC retention at 125 C
+     - At ff and 125 C a floating node reaches 20% of VDD in 47 ns (second stage, CLK stopped high) or 105 ns (third stage, CLK stopped low), and Q flips by 500 ns, so the planned 1 MHz minimum clock fails.
+     - serious
+     - Each CLK phase lasts at most 20 ns (25 MHz minimum at 50% duty). The retention bench stops CLK for 24 ns in either phase at 125 C at tt, ss and ff.
+     - Not built yet (retention bench of the TSPC flops, rows retention_droop and retention_errors)
+   * - R2, stopped clock writes a word
+     - CLK held high past the retention time lets the captured WE or address drift, and the first falling edge after the restart fires a pulse generator that overwrites a word.
+     - serious
+     - Stored words must survive a clock stopped for any time in either phase. The macro bench stops CLK for 1 us in each phase at 125 C with WE low.
+     - Not built yet (macro clock-stop bench, row clock_stop_writes)
+   * - R3, leaf label fault cannot fail
+     - ``flatten -dotoplabels`` keeps only the top cell's labels, so a stray label in a leaf never reaches the flat netlist and the planned fault is never caught.
+     - serious
+     - The fault plants a port label on an inner net, which the leaf's LVS and the hierarchical against schematic comparison catch. A label audit checks that every label in a leaf is a port of its xschem symbol.
+     - Not built yet (fault leaf_label and the label audit of the tiler)
+   * - R4, capacitance nets cannot be paired
+     - After ``flatten -dotoplabels`` only the 23 macro pins keep their names, so pairing by name gives hundreds of misses or compares only 23 nets.
+     - serious
+     - A second flat view is extracted with plain ``flatten``, the hierarchical netlist is flattened in Tcl with ports merged into parent nets, nets are paired by instance path, and an unpaired net fails.
+     - Not built yet (capacitance study and its tests)
+   * - R5, capacitance tolerance too loose
+     - Leaf nets hold 0.012 to 2.95 fF, so a 0.2 fF floor passes a Q net that halves and passes the loss of all coupling across cell edges.
+     - serious
+     - Net totals must agree within 1% or 0.02 fF, and coupling pairs over 0.1 fF within 5%, compared apart from ground.
+     - Not built yet (capacitance study, with a case that removes one coupling capacitor and must miss)
+   * - R6, duplicate GDS name never seen
+     - Magic holds one cell per name and writes contacts inline, so a GDS that it writes never shows two contents under one name, and ``gds noduplicates`` does nothing in a fresh session.
+     - serious
+     - GDS is written with ``gds contacts yes`` and a separate leaf library. Every structure of every input file is digested before the read, and two contents under one name or a duplicate message from Magic fails.
+     - Not built yet (tiler read-back tests and fault duplicate_gds_name)
+   * - R7, macro supplies off the block grid
+     - The stock sky130hd power grid connects a macro only on met4 and met5, so met3 supply stripes float, and a macro 21 to 24 um tall can sit between met5 straps on a 27.2 um pitch.
+     - serious
+     - The macro supplies are met4 stripes across its full height. The block has its own power-grid file that connects them and puts at least two met5 straps across the macro.
+     - Not built yet (block beside sky130_fd_sc_hd cells, with its grid and LVS checks)
+   * - R8, swapped pulse generator voids its bench
+     - With EN and CLK swapped no pulse comes, the width measurement fails, and the voided run counts as no catch.
+     - serious
+     - The bench always prints the pulse counts per falling edge with EN high and with EN low, and the rows require exactly 1 and 0.
+     - Not built yet (inlat__pgen_1 bench, rows pulse_count_enabled and pulse_count_disabled, fault pgen_enable_clock_swap)
+   * - R9, pulse bound at the wrong corner
+     - The delay chain is 2.13 times slower at ss than at ff, so a 3.9 ns pulse that meets a bound at ff lasts about 8.3 ns at ss and overlaps the next rising edge.
+     - serious
+     - The end of the write pulse at the far latch, measured from the falling CLK edge, is bounded at 4.0 ns for a 10 ns period at every corner.
+     - Not built yet (pulse bench, row pulse_end)
+   * - R10, CI time
+     - A 1,504-transistor proxy takes 7.3 s per 10 ns cycle, so a 288-cycle pattern bench runs about 35 min per corner, past the 30 min bench limit.
+     - serious
+     - One short deck per pattern at tt and ss, a short race bench at every corner, faults caught by cell benches, one ngspice run per arc and corner, and a CI budget of 60 min on 2 cores.
+     - Not built yet (CI wall time on 2 cores, printed by every CI run and judged once the macro benches exist)
+   * - M1, feedback survives ``load``
+     - A feedback file saved after loading a second cell repeats the first cell's entries, so an explained warning can reappear under a cell that has no entry for it.
+     - minor
+     - ``feedback clear`` is run before each cell.
+     - Not built yet (per-cell feedback report of the extraction study)
+   * - M2, pin rows 0 and 6 touch the li1 rails
+     - A pin at y = 0.17 um or 2.21 um shorts to a supply rail.
+     - minor
+     - Pins are placed on rows 1 to 5 only.
+     - ``inlat::template::pin_point``, which refuses rows outside 1 to 5, and its tcltest case in tests/template.test
+   * - M3, poly contact gap understated
+     - Magic's rules need 0.235 um from a poly contact to p-diffusion, so a cell drawn with a 0.55 um gap fails DRC.
+     - minor
+     - The gap is 0.595 um, and an nfet beside a poly contact is at most 0.45 um wide.
+     - The template numbers in inlat/template.tcl, and Magic's full DRC in ``signoff run`` on each cell
+   * - M4, met1 pads on adjacent tracks
+     - Two 0.23 um pads one track (0.34 um) apart leave 0.11 um, under the 0.14 um minimum spacing.
+     - minor
+     - The tiler staggers such pads by at least 0.43 um.
+     - Not built yet (tiler, with DRC of the macro)
+   * - M5, no duty-cycle margin
+     - A 45/55 clock at the minimum frequency has a phase longer than the one tested.
+     - minor
+     - The limit is stated per phase (20 ns) and tested 20% beyond it (24 ns).
+     - Not built yet (retention bench)
+   * - C1, WE or address drifts with CLK stopped high
+     - With CLK stopped high at ff and 125 C, a captured WE of 0 drifts to 1 as a second-stage node floats up, a word's EN rises, and the next falling CLK edge writes a word that was never written. A drifting address bit redirects a pending write in the same way.
+     - serious
+     - The WE and address flops get clocked keepers on their first- and second-stage nodes. The clock-stop bench also changes WE and A during the stop and runs with a write pending.
+     - Not built yet (TSPC flops and the macro clock-stop bench)
+   * - C2, EN edge with CLK stopped low fires a pulse
+     - With CLK stopped low, a floating third-stage node of an address flop drifts and raises EN of another word, and a pulse generator that gates CLK with EN ahead of its delay chain fires on that edge and overwrites the word.
+     - serious
+     - An EN edge while CLK is low must give no pulse, so the delay chain is driven by CLK alone. The pulse bench gets a case with EN rising in the low phase and a limit of 0 pulses.
+     - Not built yet (inlat__pgen_1 and its bench)

@@ -1,0 +1,161 @@
+namespace eval inlat::layout {
+    variable cell {}
+    variable width 0
+    variable ports {}
+    variable build build
+}
+
+proc inlat::layout::box {x0 y0 x1 y1} {
+    set values {}
+    foreach value [list $x0 $y0 $x1 $y1] name {x0 y0 x1 y1} {
+        lappend values [inlat::template::on_grid $value $name]um
+    }
+    magic::box values {*}$values
+}
+
+proc inlat::layout::paint {layer x0 y0 x1 y1} {
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "empty $layer rectangle ($x0 $y0 $x1 $y1)"
+    }
+    box $x0 $y0 $x1 $y1
+    magic::paint $layer
+}
+
+# ports are numbered in the schematic's order, which LVS and LEF follow
+proc inlat::layout::port {name x0 y0 x1 y1 layer class use} {
+    variable ports
+    set index [lsearch -exact $ports $name]
+    if {$index < 0} {
+        error "$name is not a port of the schematic ([join $ports { }])"
+    }
+    box $x0 $y0 $x1 $y1
+    magic::label $name c $layer
+    magic::select clear
+    magic::select area label
+    magic::port make [expr {$index + 1}]
+    magic::port class $class
+    magic::port use $use
+    magic::select clear
+}
+
+# new cell with rails, well and outline
+proc inlat::layout::frame {name sites_wanted {class CORE}} {
+    variable cell $name
+    variable width
+    variable ports
+    variable build
+    namespace upvar ::inlat::template site_width site_width height height \
+        rail_width rail_width li_rail_width li_rail_width nwell_edge nwell_edge nwell_reach reach
+
+    set schematic [file join $build spice $name.spice]
+    lassign [inlat::template::read_subckt $schematic $name] ports devices
+    inlat::template::check_devices $devices
+    set width [format %.3f [expr {$sites_wanted * $site_width}]]
+    inlat::template::sites $width
+
+    if {$name ni [magic::cellname list allcells]} {
+        magic::cellname create $name
+    }
+    magic::load $name
+
+    set half [expr {$rail_width / 2.0}]
+    set li_half [expr {$li_rail_width / 2.0}]
+    paint metal1 0 -$half $width $half
+    paint metal1 0 [expr {$height - $half}] $width [expr {$height + $half}]
+    paint locali 0 -$li_half $width $li_half
+    paint locali 0 [expr {$height - $li_half}] $width [expr {$height + $li_half}]
+    paint nwell -$reach $nwell_edge [expr {$width + $reach}] [expr {$height + $reach}]
+
+    # li1 to met1 on every site
+    for {set site 0} {$site < $sites_wanted} {incr site} {
+        set x [expr {($site + 0.5) * $site_width}]
+        paint mcon [expr {$x - 0.085}] -0.085 [expr {$x + 0.085}] 0.085
+        paint mcon [expr {$x - 0.085}] [expr {$height - 0.085}] [expr {$x + 0.085}] [expr {$height + 0.085}]
+    }
+
+    port VGND 0 -$half $width $half metal1 inout ground
+    port VPWR 0 [expr {$height - $half}] $width [expr {$height + $half}] metal1 inout power
+
+    variable exchanged [expr {"WELLTAP" in $class}]
+    magic::property LEFclass $class
+    magic::property LEFsite inlat7t
+    magic::property LEFsymmetry "X Y"
+}
+
+proc inlat::layout::internal {value} {
+    return [expr {round($value * 100)}]
+}
+
+# nsdm below the well edge and psdm above it, full width and out to the
+# well's reach past the rails, so that neighbours and mirrored rows merge
+proc inlat::layout::implants {edge height} {
+    variable width
+    variable exchanged
+    namespace upvar ::inlat::template nwell_reach reach implant_space space
+    set bottom [internal -$reach]
+    set top [internal [expr {$height + $reach}]]
+    set right [internal $width]
+    if {$exchanged} {
+        # the tap keeps the row's implant in the rail bands and exchanges it
+        # over its tap diffusions, one implant space clear of the neighbours' own
+        set lower [internal $reach]
+        set upper [internal [expr {$height - $reach}]]
+        set middle [internal [expr {$edge + $space}]]
+        magic::property MASKHINTS_NSDM 0 $bottom $right $lower 0 $middle $right $upper
+        magic::property MASKHINTS_PSDM 0 $lower $right $middle 0 $upper $right $top
+    } else {
+        magic::property MASKHINTS_NSDM 0 $bottom $right [internal $edge]
+        magic::property MASKHINTS_PSDM 0 [internal $edge] $right $top
+    }
+}
+
+# li1 pin square on the template grid
+proc inlat::layout::pin {name column row {class input}} {
+    variable ports
+    variable width
+    namespace upvar ::inlat::template pin_size size site_width site_width
+    if {$name ni $ports} {
+        error "pin $name is not a port of the schematic ([join $ports { }])"
+    }
+    lassign [inlat::template::pin_point $column $row] x y
+    if {$x + $size / 2.0 > $width} {
+        error "pin $name at column $column lies outside the [format %.3f $width] um cell"
+    }
+    set half [expr {$size / 2.0}]
+    paint locali [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    port $name [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}] locali $class signal
+    return [list $x $y]
+}
+
+# diffusion strips held to the template's bands
+proc inlat::layout::diffusion {type x0 x1 y0 y1} {
+    lassign [inlat::template::band $type] low high
+    if {$y0 < $low - 1e-6 || $y1 > $high + 1e-6} {
+        error "$type diffusion $y0 to $y1 um leaves its band $low to $high um"
+    }
+    paint [dict get {n ndiff p pdiff} $type] $x0 $y0 $x1 $y1
+}
+
+proc inlat::layout::finish {} {
+    variable cell
+    variable width
+    variable ports
+    variable build
+    set directory [file join $build mag]
+    set lef_directory [file join $build lef]
+    namespace upvar ::inlat::template nwell_edge edge height height
+    file mkdir $directory $lef_directory
+    magic::select clear
+
+    # set last, in lambda (0.01 um): magic rescales them when its grid changes
+    magic::property FIXED_BBOX 0 0 [internal $width] [internal $height]
+    implants $edge $height
+    # save with a path renames the cell, so the LEF goes first
+    magic::lef write [file join $lef_directory $cell.lef]
+    magic::save [file join $directory $cell.mag]
+}
+
+# one licon, mcon or via of the least size centred on a point
+proc inlat::layout::contact {type x y} {
+    paint $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}

@@ -1,0 +1,44 @@
+# Inlat
+
+Inlat is a Tcl package that builds `inlat_rf8x8`, an 8-word by 8-bit register-file macro for SKY130 (sky130A, transistor level), from its own leaf cells. Every leaf has an xschem schematic, which is written first and is the source of truth, and a Magic Tcl script that draws the layout against it in the `inlat7t` row template (0.46 um sites, 2.38 um high). The package runs inside Magic.
+
+So far the template and the leaf cells `inlat__latch_1`, `inlat__rdrv_1` and `inlat__tap_1` are built. The macro, its benches, the characterisation (Liberty, Verilog and datasheets) and the routed block that the specification asks for are not built yet. Each of them is an open row in `signoff/pending`.
+
+## Requirements
+
+These tools are used where they are installed on the machine. None of them is copied into the repository.
+
+| Tool | Used for |
+|---|---|
+| Magic | layout scripts, GDS and LEF output, extraction and full DRC |
+| Netgen | LVS of each layout against its schematic netlist |
+| xschem | schematic netlists, in batch with the kit's xschemrc |
+| ngspice | benches and characterisation |
+| KLayout | the kit's DRC deck |
+| Tcl 8.6 with tcllib | the package and its tests |
+| GNU make | the two commands below |
+| `signoff` | sign-off of every configuration |
+
+The sky130A kit must be present under `$PDK_ROOT`.
+
+`signoff` is the project's sign-off command. It is installed on the machine and is not part of the repository. A design counts as signed off only when the last line of `signoff run` reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failure is on the pending list `signoff/pending`, and that is not signed off.
+
+## Commands
+
+```
+make
+make test
+```
+
+`make` builds every view: schematic netlists, Magic layouts and LEF. Build output goes to `build/`.
+
+`make test` runs the project's own tests and then `signoff run` on every configuration. The one configuration at present is `signoff/inlat_cells.toml`.
+
+CI runs `.ci/run`, which installs the Debian packages that a fresh machine lacks, checks that the EDA tools and `signoff` are on `PATH`, prints `signoff/pending` and runs `make test`.
+
+## Differences from the specification
+
+Where a tool or package that the specification names is not served here in that form, the nearest one is used.
+
+- The specification's Tcl package is a plain Tcl package, loaded in Magic through its `pkgIndex.tcl`.
+- The flow's `make lvs` does not work as installed, because its deck cannot read a resistor in the cells' CDL. LVS is run by Magic and Netgen through `signoff` instead.
