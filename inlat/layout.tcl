@@ -129,10 +129,7 @@ proc inlat::layout::pin {name column row {class input}} {
 
 # diffusion strips held to the template's bands
 proc inlat::layout::diffusion {type x0 x1 y0 y1} {
-    lassign [inlat::template::band $type] low high
-    if {$y0 < $low - 1e-6 || $y1 > $high + 1e-6} {
-        error "$type diffusion $y0 to $y1 um leaves its band $low to $high um"
-    }
+    inlat::template::check_band $type $y0 $y1
     paint [dict get {n ndiff p pdiff} $type] $x0 $y0 $x1 $y1
 }
 
@@ -143,7 +140,7 @@ proc inlat::layout::finish {} {
     variable build
     set directory [file join $build mag]
     set lef_directory [file join $build lef]
-    namespace upvar ::inlat::template nwell_edge edge height height
+    namespace upvar ::inlat::template implant_edge edge height height
     file mkdir $directory $lef_directory
     magic::select clear
 

@@ -76,6 +76,19 @@ proc inlat::template::band {type} {
     }
 }
 
+proc inlat::template::check_band {type y0 y1} {
+    lassign [band $type] low high
+    foreach value [list $y0 $y1] {
+        on_grid $value "$type diffusion edge"
+    }
+    if {$y0 >= $y1} {
+        error "$type diffusion from $y0 to $y1 um is empty"
+    }
+    if {$y0 < $low - 1e-6 || $y1 > $high + 1e-6} {
+        error "$type diffusion $y0 to $y1 um leaves its band $low to $high um"
+    }
+}
+
 proc inlat::template::pin_point {column row} {
     variable pin_x0
     variable pin_y0

@@ -1,0 +1,2 @@
+.subckt inlat__tap_1 VGND VPWR
+.ends
