@@ -1,8 +1,9 @@
 Leaf cells
 ==========
 
-The leaf cells are drawn in the ``inlat7t`` row template, whose site is 0.46 um wide and 2.38 um high.
-VGND and VPWR run on met1 rails along the bottom and top edges, and every signal pin is on li1.
+The leaf cells are drawn in the ``inlat7t`` row template, whose site is 0.46 um wide and 2.38 um high, and whose numbers are given in Row template.
+VGND and VPWR run on met1 rails along the bottom and top edges, and every signal pin is an li1 square on the pin grid.
+A pin's position is given by its site column (counted from 0 at the left edge) and its track row (1 to 5).
 Each cell has an xschem schematic, which is the source of truth, and a Magic script that draws the layout against it.
 The devices are nfet_01v8 and pfet_01v8 with L = 0.15 um and W of at least 0.42 um.
 The leaves contain no taps, and rely on inlat__tap_1 placed in the same row.
@@ -21,29 +22,39 @@ WP and WPB must always be complementary, which the sign-off configuration states
    * - Pin
      - Direction
      - Function
+     - Position
    * - D
      - input
      - write bitline
+     - column 1, row 5
    * - WP
      - input
      - write pulse, active high
+     - column 4, row 3
    * - WPB
      - input
      - complement of WP
+     - column 2, row 1
    * - Q
      - output
      - stored data, equal to D while transparent
+     - column 8, row 3
    * - VPWR
      - supply
      - power
+     - top rail
    * - VGND
      - supply
      - ground
+     - bottom rail
 
 The internal storage node xb is the complement of Q.
-The cell contains 10 transistors, all 0.42/0.15 um.
+The cell contains 10 transistors, all 0.42/0.15 um, and its internal nets are input_up, input_down, hold_up, hold_down and xb.
 
-Width: (filled in from the layout)
+The cell is 9 sites wide, 4.14 um by 2.38 um, and covers 9.85 um2.
+The clocked pair (WPB and WP) is placed in two gate columns shared by the p and n rows.
+The input stage lies left of these columns in the p row and right of them in the n row, and the hold stage the other way round, so D and Q each change rows between the first and the fourth gate column.
+Inside the cell, met1 takes D and Q across the xb drain contact, and takes xb along the n row to the gate of the output inverter.
 
 inlat__rdrv_1
 -------------
@@ -58,21 +69,27 @@ An internal inverter makes sel, the complement of SELB, for the tri-state stack.
    * - Pin
      - Direction
      - Function
+     - Position
    * - A
      - input
      - data from the latch bit
+     - column 3, row 5
    * - SELB
      - input
      - read select, active low
+     - column 2, row 5
    * - Z
      - tri-state output
      - read bitline
+     - column 4, row 1
    * - VPWR
      - supply
      - power
+     - top rail
    * - VGND
      - supply
      - ground
+     - bottom rail
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +109,8 @@ An internal inverter makes sel, the complement of SELB, for the tri-state stack.
 
 The cell contains 6 transistors, all 0.42/0.15 um.
 
-Width: (filled in from the layout)
+The cell is 5 sites wide, 2.30 um by 2.38 um, and covers 5.47 um2.
+The VPWR contact of the p row is taken up to the rail in met1, which keeps the lane above the p row free for the SELB gate contact.
 
 inlat__tap_1
 ------------
@@ -106,14 +124,27 @@ It is the tap cell of the library, and taps are placed at most 56 sites (25.76 u
    * - Pin
      - Direction
      - Function
+     - Position
    * - VPWR
      - supply
      - power, n-well tie
+     - top rail
    * - VGND
      - supply
      - ground, substrate tie
+     - bottom rail
 
-Width: (filled in from the layout)
+The cell is 0.46 um by 2.38 um and covers 1.09 um2.
+The substrate tap spans y = 0.315 to 0.735 um and the well tap 1.605 to 2.025 um, each 0.17 um wide and joined to its rail in li1.
+
+Area
+----
+
+A bit of the register file is one latch and one read driver, 14 sites or 15.3 um2, and does not meet the aim of 10 um2 per bit.
+The specification's stretch row bit_area, at most 6.6 um2 for the latch, is not met either.
+A run of ``signoff run signoff/inlat_cells.toml`` on the present cells prints 12.93 um2 for that row.
+The figure is the latch's bounding box (4.52 um by 2.86 um), which takes in the n-well's reach past the side edges and the met1 rails past the top and bottom edges.
+For comparison, sky130_fd_sc_hd__dlxtp_1 covers 15.01 um2.
 
 Cells not built yet
 -------------------

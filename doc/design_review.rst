@@ -1,8 +1,10 @@
 Design review
 =============
 
-Before any design work the plan was reviewed by reviewers who had no part in it, and a second review added the cases C1 and C2.
-Every finding was fixed in the plan, and the table keeps each failing case with its severity, its fix and the test or run that covers it.
+Before any design work the plan was reviewed by reviewers who had no part in it, and every finding R1 to R10 and M1 to M5 was fixed in the plan.
+The cases C1 and C2 come from a second reading of the plan, and the finding D1 from drawing the first leaves.
+Their rules are written into the cell descriptions, and each stays on the pending list until the part that it concerns exists.
+The table keeps each failing case with its severity, its fix and the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -77,7 +79,7 @@ Every finding was fixed in the plan, and the table keeps each failing case with 
      - Magic's rules need 0.235 um from a poly contact to p-diffusion, so a cell drawn with a 0.55 um gap fails DRC.
      - minor
      - The gap is 0.595 um, and an nfet beside a poly contact is at most 0.45 um wide.
-     - The template numbers in inlat/template.tcl, and Magic's full DRC in ``signoff run`` on each cell
+     - The template numbers of the Tcl package, and Magic's full DRC in ``signoff run`` on each cell
    * - M4, met1 pads on adjacent tracks
      - Two 0.23 um pads one track (0.34 um) apart leave 0.11 um, under the 0.14 um minimum spacing.
      - minor
@@ -98,3 +100,8 @@ Every finding was fixed in the plan, and the table keeps each failing case with 
      - serious
      - An EN edge while CLK is low must give no pulse, so the delay chain is driven by CLK alone. The pulse bench gets a case with EN rising in the low phase and a limit of 0 pulses.
      - Not built yet (inlat__pgen_1 and its bench)
+   * - D1, leaf met1 across the word-wire tracks
+     - The latch bit carries D, Q and its storage node xb over the clocked gate columns in met1, at four heights along most of its 4.14 um width, so a met1 word wire on any of the five tracks between the rails would short to it above every bit.
+     - serious
+     - Not fixed yet. The word wires either move to a layer above the met2 bitlines, reaching each pin through a via stack, or the latch is redrawn with its crossings in li1 and poly only. The choice is made with the tiler.
+     - Not built yet (tiler and core, pending row plan:macro:core:word_wires)

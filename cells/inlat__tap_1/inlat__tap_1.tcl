@@ -2,7 +2,7 @@ source [file join [file dirname [info script]] .. .. inlat setup.tcl]
 
 inlat::layout::frame inlat__tap_1 1 {CORE WELLTAP}
 
-# both tap diffusions sit 0.125 um inside the implant that the frame
+# both tap diffusions sit at least 0.125 um inside the implant that the frame
 # exchanges over them
 
 # substrate tie to VGND

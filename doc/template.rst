@@ -1,0 +1,70 @@
+Row template
+============
+
+The inlat cells are drawn in a seven-track row of 2.38 um on a 0.46 um site, which is shorter than the 2.72 um row of sky130_fd_sc_hd.
+VGND runs along the bottom edge and VPWR along the top, and alternate rows are flipped about their shared rail.
+The numbers below are those held in the namespace ``inlat::template`` of the Tcl package, from which the cell scripts take them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Item
+     - Value
+   * - Site
+     - inlat7t, 0.46 um wide and 2.38 um high (7 tracks of 0.34 um), class CORE, defined in lef/inlat7t.lef.
+       A cell is a whole number of sites wide.
+   * - met1 rails
+     - 0.48 um wide, centred on y = 0 (VGND) and y = 2.38 um (VPWR).
+   * - li1 rails
+     - 0.17 um wide on the same centre lines, joined to the met1 rails by one mcon per site at x = 0.23 + 0.46 i.
+   * - N-well
+     - Lower edge at y = 1.10 um.
+       The well reaches 0.19 um past the top edge and past both side edges.
+   * - Implants
+     - Written by Magic from mask hints over the full cell width, nsdm from y = -0.19 to 1.10 um and psdm from 1.10 to 2.57 um.
+       The tap exchanges them over its tap diffusions, with nsdm from -0.19 to 0.19 um and from 1.48 to 2.19 um, and psdm from 0.19 to 1.48 um and from 2.19 to 2.57 um.
+       The exchange boundary lies one implant space (0.38 um) above the row's implant edge, so the tap's upper nsdm is that far from a neighbour's nsdm.
+   * - n diffusion band
+     - y = 0.235 to 0.76 um, so an nfet can be 0.525 um wide before a finger is needed.
+   * - p diffusion band
+     - y = 1.28 to 2.145 um, which allows a pfet of up to 0.865 um.
+   * - Band ends
+     - Toward the rails, a 0.13 um poly end cap plus half the 0.21 um poly space to the mirrored row.
+       Toward the well edge, the 0.34 um space from n diffusion to the well and the 0.18 um well enclosure of p diffusion.
+   * - Poly contact between the diffusions
+     - Needs 0.595 um of gap under Magic's rules (0.19 um to n diffusion, 0.235 um to p diffusion).
+       An nfet beside such a contact is therefore at most 0.45 um wide.
+   * - Devices
+     - nfet_01v8 and pfet_01v8 only, with L = 0.15 um and W of at least 0.42 um.
+       The schematic netlist is checked against these rules before a layout is drawn.
+   * - Pins
+     - li1 squares of 0.17 um centred on x = 0.23 + 0.46 i, y = 0.17 + 0.34 j, with j = 1 to 5.
+       Rows 0 and 6 would touch the li1 rails and are refused.
+   * - Taps
+     - inlat__tap_1, one site wide.
+       At most 56 sites (25.76 um) lie between taps, so that every device is within 14 um of a tap of its well.
+   * - Marker
+     - No 81/4 (areaid.sc) layer in any leaf, so the full rule set applies.
+
+Device rows in the drawn cells
+------------------------------
+
+The latch and the read driver use only part of each band.
+Every nfet is 0.42 um wide, from y = 0.235 to 0.655 um, and every pfet is 0.42 um wide, from 1.28 to 1.70 um.
+
+Gate contacts are placed in one of two lanes.
+The lower lane lies in the gap between the rows, with the contact cut from y = 0.86 to 1.03 um, and reaches gates of either row.
+The upper lane lies above the p row, with the cut from 1.935 to 2.105 um, and reaches p gates only.
+Only one contact fits between the rows in a gate column.
+Where the n and p gates of a column carry different signals, the upper gate stops at y = 1.15 um, one end cap below the p row, and is contacted in the upper lane.
+The lower gate's pad is then set beside the column, one poly space clear of the upper gate, because in line it would come within 0.04 um of the upper gate's end.
+
+Where it is enforced
+--------------------
+
+The procedures of ``inlat::template`` refuse a cell width off the site grid, a pin outside rows 1 to 5, a diffusion outside its band and a schematic device outside the device rules.
+The cell scripts draw through these procedures, and their cases are in tests/template.test.
+
+``signoff run`` applies the kit's KLayout deck and Magic's full rules to each cell placed between taps, and to the cells in abutment.
+The project's own template deck, which is to check the rails, wells, implants, the absence of 81/4 and the tap spacing, is not written yet and stands on the pending list of the sign-off.
