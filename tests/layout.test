@@ -1,0 +1,52 @@
+package require tcltest
+namespace import tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+
+# each probe runs one script in a fresh batch magic
+proc probe {script} {
+    global root cases rcfile
+    set ::env(PROBE_SCRIPT) $script
+    set ::env(PROBE_BUILD) [file join $cases probe]
+    set output [exec magic -dnull -noconsole -rcfile $rcfile [file join $cases layout_probe.tcl] </dev/null 2>@1]
+    if {![regexp -line {^PROBE (OK|ERROR): (.*)$} $output -> outcome message]} {
+        return "no outcome from magic"
+    }
+    return "$outcome: $message"
+}
+
+test frame-inverter "a cell whose schematic keeps the device rules is framed" -body {
+    probe {inlat::layout::frame test_inverter 3}
+} -result {OK: }
+test frame-missing "a cell without a schematic netlist is refused" -body {
+    probe {inlat::layout::frame test_absent 3}
+} -match glob -result {ERROR: *test_absent.spice is missing or unreadable}
+test frame-hvt "a schematic with a high-threshold pfet is refused" -body {
+    probe {inlat::layout::frame test_hvt 3}
+} -match glob -result {ERROR: XM1 is a sky130_fd_pr__pfet_01v8_hvt*}
+test pin-row-six "a pin on row 6 is refused in the layout" -body {
+    probe {inlat::layout::frame test_inverter 3; inlat::layout::pin A 0 6}
+} -match glob -result {ERROR: *rows 0 and 6 touch the li1 rails}
+test pin-row-zero "a pin on row 0 is refused in the layout" -body {
+    probe {inlat::layout::frame test_inverter 3; inlat::layout::pin Y 2 0 output}
+} -match glob -result {ERROR: *rows 0 and 6 touch the li1 rails}
+test pin-foreign "a pin that is no port of the schematic is refused" -body {
+    probe {inlat::layout::frame test_inverter 3; inlat::layout::pin B 1 2}
+} -match glob -result {ERROR: pin B is not a port of the schematic (A VGND VPWR Y)}
+test pin-outside "a pin past the cell's right edge is refused" -body {
+    probe {inlat::layout::frame test_inverter 3; inlat::layout::pin A 3 2}
+} -match glob -result {ERROR: pin A at column 3 lies outside the 1.380 um cell}
+test diffusion-band "a diffusion 0.005 um past its band is refused in the layout" -body {
+    probe {inlat::layout::frame test_inverter 3; inlat::layout::diffusion n 0.135 1.0 0.235 0.765}
+} -match glob -result {ERROR: n diffusion 0.235 to 0.765 um leaves its band*}
+test shape-off-grid "a shape off the manufacturing grid is refused" -body {
+    probe {inlat::layout::frame test_inverter 3; inlat::layout::paint locali 0.1 0.5 0.2721 0.7}
+} -match glob -result {ERROR: x1 0.2721 um is off the 0.005 um manufacturing grid}
+test shape-empty "an empty shape is refused" -body {
+    probe {inlat::layout::frame test_inverter 3; inlat::layout::paint locali 0.3 0.5 0.2 0.7}
+} -match glob -result {ERROR: empty locali rectangle*}
+
+unset ::env(PROBE_SCRIPT) ::env(PROBE_BUILD)
+cleanupTests
