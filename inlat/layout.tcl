@@ -69,8 +69,8 @@ proc inlat::layout::frame {name sites_wanted {class CORE}} {
     # li1 to met1 on every site
     for {set site 0} {$site < $sites_wanted} {incr site} {
         set x [expr {($site + 0.5) * $site_width}]
-        paint mcon [expr {$x - 0.085}] -0.085 [expr {$x + 0.085}] 0.085
-        paint mcon [expr {$x - 0.085}] [expr {$height - 0.085}] [expr {$x + 0.085}] [expr {$height + 0.085}]
+        contact mcon $x 0
+        contact mcon $x $height
     }
 
     port VGND 0 -$half $width $half metal1 inout ground
@@ -82,7 +82,7 @@ proc inlat::layout::frame {name sites_wanted {class CORE}} {
     magic::property LEFsymmetry "X Y"
 }
 
-proc inlat::layout::internal {value} {
+proc inlat::layout::lambda {value} {
     return [expr {round($value * 100)}]
 }
 
@@ -92,31 +92,27 @@ proc inlat::layout::implants {edge height} {
     variable width
     variable exchanged
     namespace upvar ::inlat::template nwell_reach reach implant_space space
-    set bottom [internal -$reach]
-    set top [internal [expr {$height + $reach}]]
-    set right [internal $width]
+    set bottom [lambda -$reach]
+    set top [lambda [expr {$height + $reach}]]
+    set right [lambda $width]
     if {$exchanged} {
         # the tap keeps the row's implant in the rail bands and exchanges it
         # over its tap diffusions, one implant space clear of the neighbours' own
-        set lower [internal $reach]
-        set upper [internal [expr {$height - $reach}]]
-        set middle [internal [expr {$edge + $space}]]
+        set lower [lambda $reach]
+        set upper [lambda [expr {$height - $reach}]]
+        set middle [lambda [expr {$edge + $space}]]
         magic::property MASKHINTS_NSDM 0 $bottom $right $lower 0 $middle $right $upper
         magic::property MASKHINTS_PSDM 0 $lower $right $middle 0 $upper $right $top
     } else {
-        magic::property MASKHINTS_NSDM 0 $bottom $right [internal $edge]
-        magic::property MASKHINTS_PSDM 0 [internal $edge] $right $top
+        magic::property MASKHINTS_NSDM 0 $bottom $right [lambda $edge]
+        magic::property MASKHINTS_PSDM 0 [lambda $edge] $right $top
     }
 }
 
 # li1 pin square on the template grid
 proc inlat::layout::pin {name column row {class input}} {
-    variable ports
     variable width
-    namespace upvar ::inlat::template pin_size size site_width site_width
-    if {$name ni $ports} {
-        error "pin $name is not a port of the schematic ([join $ports { }])"
-    }
+    namespace upvar ::inlat::template pin_size size
     lassign [inlat::template::pin_point $column $row] x y
     if {$x + $size / 2.0 > $width} {
         error "pin $name at column $column lies outside the [format %.3f $width] um cell"
@@ -136,7 +132,6 @@ proc inlat::layout::diffusion {type x0 x1 y0 y1} {
 proc inlat::layout::finish {} {
     variable cell
     variable width
-    variable ports
     variable build
     set directory [file join $build mag]
     set lef_directory [file join $build lef]
@@ -145,8 +140,9 @@ proc inlat::layout::finish {} {
     magic::select clear
 
     # set last, in lambda (0.01 um): magic rescales them when its grid changes
-    magic::property FIXED_BBOX 0 0 [internal $width] [internal $height]
+    magic::property FIXED_BBOX 0 0 [lambda $width] [lambda $height]
     implants $edge $height
+
     # save with a path renames the cell, so the LEF goes first
     magic::lef write [file join $lef_directory $cell.lef]
     magic::save [file join $directory $cell.mag]

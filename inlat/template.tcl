@@ -1,6 +1,4 @@
 namespace eval inlat::template {
-    namespace export *
-
     # site and rails
     variable site_width 0.46
     variable height 2.38

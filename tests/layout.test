@@ -34,7 +34,7 @@ test pin-row-zero "a pin on row 0 is refused in the layout" -body {
 } -match glob -result {ERROR: *rows 0 and 6 touch the li1 rails}
 test pin-foreign "a pin that is no port of the schematic is refused" -body {
     probe {inlat::layout::frame test_inverter 3; inlat::layout::pin B 1 2}
-} -match glob -result {ERROR: pin B is not a port of the schematic (A VGND VPWR Y)}
+} -match glob -result {ERROR: B is not a port of the schematic (A VGND VPWR Y)}
 test pin-outside "a pin past the cell's right edge is refused" -body {
     probe {inlat::layout::frame test_inverter 3; inlat::layout::pin A 3 2}
 } -match glob -result {ERROR: pin A at column 3 lies outside the 1.380 um cell}
