@@ -15,7 +15,7 @@ These tools are used where they are installed on the machine. None of them is co
 | xschem | schematic netlists, in batch with the kit's xschemrc |
 | ngspice | benches and characterisation |
 | KLayout | the kit's DRC deck |
-| Tcl 8.6 with tcllib | the package and its tests |
+| Tcl 8.6 with tcltest | the package and its tests |
 | GNU make | the two commands below |
 | `signoff` | sign-off of every configuration |
 
