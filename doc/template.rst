@@ -64,7 +64,7 @@ Where it is enforced
 --------------------
 
 The procedures of ``inlat::template`` refuse a cell width off the site grid, a pin outside rows 1 to 5, a diffusion outside its band and a schematic device outside the device rules.
-The cell scripts draw through these procedures, and their cases are in tests/template.test.
+The cell scripts draw through these procedures, and their cases are in tests/template.test and, run in batch Magic, tests/layout.test.
 
 ``signoff run`` applies the kit's KLayout deck and Magic's full rules to each cell placed between taps, and to the cells in abutment.
 The project's own template deck, which is to check the rails, wells, implants, the absence of 81/4 and the tap spacing, is not written yet and stands on the pending list of the sign-off.

@@ -70,7 +70,7 @@ test band-unknown "a band that is neither n nor p is refused" -body {
 
 # schematic netlists
 test subckt-read "ports and devices are read, continuation lines included" -body {
-    lassign [inlat::template::read_subckt [file join $cases inverter.spice] test_inverter] ports devices
+    lassign [inlat::template::read_subckt [file join $cases probe spice test_inverter.spice] test_inverter] ports devices
     list $ports $devices
 } -result {{A VGND VPWR Y} {{XM1 sky130_fd_pr__pfet_01v8 0.15 0.84} {XM2 sky130_fd_pr__nfet_01v8 0.15 0.42}}}
 test subckt-missing "a missing netlist is refused" -body {
