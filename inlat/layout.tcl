@@ -152,3 +152,93 @@ proc inlat::layout::finish {} {
 proc inlat::layout::contact {type x y} {
     paint $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
+
+# gate columns of one diffusion group, left to right; each slot is
+# {n p ?extra? ?name?} with the net contacted in each row ("" for a node
+# between two gates), and each gate is {gate name} with the group's widths
+proc inlat::layout::group {left widths items} {
+    namespace upvar ::inlat::template length length
+    lassign $widths n_width p_width
+    lassign [inlat::template::band n] n_low
+    lassign [inlat::template::band p] p_low
+    set n_high [expr {$n_low + $n_width}]
+    set p_high [expr {$p_low + $p_width}]
+    if {[lindex $items 0 0] eq "gate" || [lindex $items end 0] eq "gate"} {
+        error "a diffusion group starts and ends with a slot"
+    }
+
+    # slot and gate centres
+    set places [dict create]
+    set slots {}
+    set edge [expr {$left + 0.125 - 0.14}]
+    set slot 0
+    set count [llength $items]
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        if {[lindex $item 0] eq "gate"} {
+            set x [expr {$edge + $length / 2.0}]
+            dict set places [lindex $item 1] [format %.3f $x]
+            set edge [expr {$edge + $length}]
+            continue
+        }
+        lassign $item n p extra name
+        if {$extra eq ""} {
+            set extra 0
+        }
+        if {$name eq ""} {
+            set name slot$slot
+        }
+        set contacted [expr {$n ne "" || $p ne ""}]
+        set first [expr {$i == 0}]
+        set last [expr {$i == $count - 1}]
+        if {$first || $last} {
+            set width [expr {0.14 + $extra}]
+            set x [expr {$first ? $left + 0.125 : $edge + 0.14 + $extra}]
+        } elseif {$contacted} {
+            set width [expr {0.28 + $extra}]
+            set x [expr {$edge + $width / 2.0}]
+        } else {
+            set width [expr {0.21 + $extra}]
+            set x [expr {$edge + $width / 2.0}]
+        }
+        dict set places $name [format %.3f $x]
+        lappend slots [list $name $n $p]
+        incr slot
+        set edge [expr {$first ? $x + 0.14 : $edge + $width}]
+    }
+    set right [expr {[dict get $places [lindex $slots end 0]] + 0.125}]
+    dict set places left [format %.3f $left]
+    dict set places right [format %.3f $right]
+
+    # diffusion, gates and contacts
+    diffusion n $left $right $n_low $n_high
+    diffusion p $left $right $p_low $p_high
+    foreach item $items {
+        if {[lindex $item 0] ne "gate"} {
+            continue
+        }
+        set x [dict get $places [lindex $item 1]]
+        paint poly [expr {$x - $length / 2.0}] [expr {$n_low - 0.13}] \
+            [expr {$x + $length / 2.0}] [expr {$p_high + 0.13}]
+    }
+    foreach entry $slots {
+        lassign $entry name n p
+        set x [dict get $places $name]
+        if {$n ne ""} {
+            contact ndiffc $x [expr {$n_low + 0.21}]
+            paint locali [expr {$x - 0.085}] [expr {$n_low + 0.045}] [expr {$x + 0.085}] [expr {$n_low + 0.375}]
+        }
+        if {$p ne ""} {
+            set y [expr {$p_low + 0.21}]
+            while {$y + 0.085 <= $p_high - 0.04 + 1e-6} {
+                contact pdiffc $x $y
+                set top [expr {$y + 0.165}]
+                set y [expr {$y + 0.34}]
+            }
+            paint locali [expr {$x - 0.085}] [expr {$p_low + 0.045}] [expr {$x + 0.085}] $top
+        }
+    }
+    dict set places n_top [format %.3f $n_high]
+    dict set places p_top [format %.3f $p_high]
+    return $places
+}
