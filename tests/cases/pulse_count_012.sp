@@ -1,0 +1,43 @@
+* no pulse after the first falling CLK edge while EN is high, one 300 ps pulse
+* after the second and two after the third, the second 600 ps after the first,
+* latches written in 200 ps either way
+* the enabled edges own 0, 1 and 2 pulses. The counts 0 and 2 lie equally far
+* from 1, and the larger is printed, so the enabled count is 2. The third
+* edge's second pulse ends 900 ps after it, and the margin is 300 / 200 = 1.5.
+* The hold window comes after 20 ns, and EN rises there 50 ps after CLK falls,
+* in time for both pulses, so it has two.
+
+* matched lines give CLK 300, 600 and 900 ps late
+.subckt inlat__pgen_1 CLK EN VGND VPWR WP WPB
+tfirst CLK VGND first VGND z0=50 td=300p
+rfirst first VGND 50
+tsecond CLK VGND second VGND z0=50 td=600p
+rsecond second VGND 50
+tthird CLK VGND third VGND z0=50 td=900p
+rthird third VGND 50
+
+* the first pulse is let through from 10 ns and the second from 20 ns, in low
+* phases where each is 0, so the switches never step WP
+bmain main VGND v = time < 10n ? 0 : min(v(VPWR) - v(CLK), v(first))
+bextra extra VGND v = time < 20n ? 0 : min(v(VPWR) - v(second), v(third))
+bwp WP VGND v = min(v(EN), max(v(main), v(extra)))
+bwpb WPB VGND v = v(VPWR) - v(WP)
+.ends inlat__pgen_1
+
+* the state slews by half VDD in one least write pulse (200 ps for a 1, 200 ps
+* for a 0) while the write window is open, so a pulse of exactly that 50%
+* width leaves Q at half VDD
+* the window follows WP and WPB linearly over their swing instead of switching
+* at half VDD. A time step across the crossing then cannot change the written
+* charge, and with symmetric ramps the window's integral is the 50% width.
+.subckt inlat__latch_1 D WP WPB VGND VPWR Q
+bwindow window VGND v = max(0, min(1, min(v(WP), v(VPWR) - v(WPB)) / v(VPWR)))
+bwrite VGND state i = 1p * v(window) * v(VPWR) / 2 * (max(tanh((v(D) - v(state)) / 10m), 0) / 200p + min(tanh((v(D) - v(state)) / 10m), 0) / 200p)
+cstate state VGND 1p
+rstate state VGND 1T
+bq Q VGND v = v(state)
+.ends inlat__latch_1
+
+.subckt inlat__rdrv_1 A SELB VGND VPWR Z
+cinput A VGND 2f
+.ends inlat__rdrv_1

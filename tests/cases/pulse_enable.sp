@@ -1,0 +1,35 @@
+* a generator that gates CLK with EN ahead of its chain, so that it fires
+* 300 ps pulses when EN rises while CLK is low as well as on falling CLK edges
+* while EN is high, latches written in 200 ps either way
+* EN rises with CLK low at 0.5 ns, before the first falling edge, and that
+* edge owns this pulse and its own, so the enabled count is 2. EN rises with
+* CLK low at 69 ns in the first run and at 102, 402 and 702 ns in the second,
+* so the low phase has 4 pulses. The hold window has one, fired by EN 50 ps
+* after CLK falls. Every pulse is 300 ps wide, and the margin is 1.5.
+
+* the gated clock and a matched line that gives it 300 ps late
+.subckt inlat__pgen_1 CLK EN VGND VPWR WP WPB
+bgated gated VGND v = min(v(EN), v(VPWR) - v(CLK))
+tdelay gated VGND late VGND z0=50 td=300p
+rlate late VGND 50
+bwp WP VGND v = min(v(gated), v(VPWR) - v(late))
+bwpb WPB VGND v = v(VPWR) - v(WP)
+.ends inlat__pgen_1
+
+* the state slews by half VDD in one least write pulse (200 ps for a 1, 200 ps
+* for a 0) while the write window is open, so a pulse of exactly that 50%
+* width leaves Q at half VDD
+* the window follows WP and WPB linearly over their swing instead of switching
+* at half VDD. A time step across the crossing then cannot change the written
+* charge, and with symmetric ramps the window's integral is the 50% width.
+.subckt inlat__latch_1 D WP WPB VGND VPWR Q
+bwindow window VGND v = max(0, min(1, min(v(WP), v(VPWR) - v(WPB)) / v(VPWR)))
+bwrite VGND state i = 1p * v(window) * v(VPWR) / 2 * (max(tanh((v(D) - v(state)) / 10m), 0) / 200p + min(tanh((v(D) - v(state)) / 10m), 0) / 200p)
+cstate state VGND 1p
+rstate state VGND 1T
+bq Q VGND v = v(state)
+.ends inlat__latch_1
+
+.subckt inlat__rdrv_1 A SELB VGND VPWR Z
+cinput A VGND 2f
+.ends inlat__rdrv_1

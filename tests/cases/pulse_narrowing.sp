@@ -1,0 +1,41 @@
+* pulses of 350, 300 and 250 ps after the three falling CLK edges while EN is
+* high, latches written in 200 ps either way
+* each pulse runs from the falling CLK edge to the late copy's falling edge, so
+* both crossings lie on ramps of CLK or its delayed copies. The last pulse is
+* the narrowest, which gives a width of 250 ps and a margin of 250 / 200 = 1.25,
+* and the first ends 350 ps after its own edge. Every enabled edge owns one
+* pulse. The hold window comes after 20 ns and has one pulse.
+
+* matched lines give CLK 350, 300 and 250 ps late
+.subckt inlat__pgen_1 CLK EN VGND VPWR WP WPB
+twide CLK VGND wide VGND z0=50 td=350p
+rwide wide VGND 50
+tmiddle CLK VGND middle VGND z0=50 td=300p
+rmiddle middle VGND 50
+tnarrow CLK VGND narrow VGND z0=50 td=250p
+rnarrow narrow VGND 50
+
+* the copy is switched at 10 and 20 ns, in the low phases where every copy is
+* low, so the switch never steps WP
+blate late VGND v = time < 10n ? v(wide) : (time < 20n ? v(middle) : v(narrow))
+bwp WP VGND v = min(min(v(VPWR) - v(CLK), v(late)), v(EN))
+bwpb WPB VGND v = v(VPWR) - v(WP)
+.ends inlat__pgen_1
+
+* the state slews by half VDD in one least write pulse (200 ps for a 1, 200 ps
+* for a 0) while the write window is open, so a pulse of exactly that 50%
+* width leaves Q at half VDD
+* the window follows WP and WPB linearly over their swing instead of switching
+* at half VDD. A time step across the crossing then cannot change the written
+* charge, and with symmetric ramps the window's integral is the 50% width.
+.subckt inlat__latch_1 D WP WPB VGND VPWR Q
+bwindow window VGND v = max(0, min(1, min(v(WP), v(VPWR) - v(WPB)) / v(VPWR)))
+bwrite VGND state i = 1p * v(window) * v(VPWR) / 2 * (max(tanh((v(D) - v(state)) / 10m), 0) / 200p + min(tanh((v(D) - v(state)) / 10m), 0) / 200p)
+cstate state VGND 1p
+rstate state VGND 1T
+bq Q VGND v = v(state)
+.ends inlat__latch_1
+
+.subckt inlat__rdrv_1 A SELB VGND VPWR Z
+cinput A VGND 2f
+.ends inlat__rdrv_1

@@ -1,0 +1,31 @@
+* the generator of pulse_single.sp with WP scaled to a peak of 49% of VDD and
+* WPB its complement, latches written in 200 ps either way
+* WP never rises above half VDD and WPB never falls below it, so there is no
+* pulse anywhere. Width, end and margin are printed as 0, as for a generator
+* that never pulses.
+
+* a matched line gives CLK 300 ps late
+.subckt inlat__pgen_1 CLK EN VGND VPWR WP WPB
+tdelay CLK VGND late VGND z0=50 td=300p
+rlate late VGND 50
+bwp WP VGND v = 0.49 * min(min(v(VPWR) - v(CLK), v(late)), v(EN))
+bwpb WPB VGND v = v(VPWR) - v(WP)
+.ends inlat__pgen_1
+
+* the state slews by half VDD in one least write pulse (200 ps for a 1, 200 ps
+* for a 0) while the write window is open, so a pulse of exactly that 50%
+* width leaves Q at half VDD
+* the window follows WP and WPB linearly over their swing instead of switching
+* at half VDD. A time step across the crossing then cannot change the written
+* charge, and with symmetric ramps the window's integral is the 50% width.
+.subckt inlat__latch_1 D WP WPB VGND VPWR Q
+bwindow window VGND v = max(0, min(1, min(v(WP), v(VPWR) - v(WPB)) / v(VPWR)))
+bwrite VGND state i = 1p * v(window) * v(VPWR) / 2 * (max(tanh((v(D) - v(state)) / 10m), 0) / 200p + min(tanh((v(D) - v(state)) / 10m), 0) / 200p)
+cstate state VGND 1p
+rstate state VGND 1T
+bq Q VGND v = v(state)
+.ends inlat__latch_1
+
+.subckt inlat__rdrv_1 A SELB VGND VPWR Z
+cinput A VGND 2f
+.ends inlat__rdrv_1

@@ -1,0 +1,30 @@
+* a 300 ps pulse for each falling CLK edge while EN is high, a latch
+* written with a 1 in 200 ps and with a 0 in 250 ps
+* the larger least pulse sets the margin, 300 / 250 = 1.2
+
+* a matched line gives CLK 300 ps late, and WP is high from the falling CLK
+* edge to the late copy's falling edge while EN is high
+.subckt inlat__pgen_1 CLK EN VGND VPWR WP WPB
+tdelay CLK VGND late VGND z0=50 td=300p
+rlate late VGND 50
+bwp WP VGND v = min(min(v(VPWR) - v(CLK), v(late)), v(EN))
+bwpb WPB VGND v = v(VPWR) - v(WP)
+.ends inlat__pgen_1
+
+* the state slews by half VDD in one least write pulse (200 ps for a 1, 250 ps
+* for a 0) while the write window is open, so a pulse of exactly that 50%
+* width leaves Q at half VDD
+* the window follows WP and WPB linearly over their swing instead of switching
+* at half VDD. A time step across the crossing then cannot change the written
+* charge, and with symmetric ramps the window's integral is the 50% width.
+.subckt inlat__latch_1 D WP WPB VGND VPWR Q
+bwindow window VGND v = max(0, min(1, min(v(WP), v(VPWR) - v(WPB)) / v(VPWR)))
+bwrite VGND state i = 1p * v(window) * v(VPWR) / 2 * (max(tanh((v(D) - v(state)) / 10m), 0) / 200p + min(tanh((v(D) - v(state)) / 10m), 0) / 250p)
+cstate state VGND 1p
+rstate state VGND 1T
+bq Q VGND v = v(state)
+.ends inlat__latch_1
+
+.subckt inlat__rdrv_1 A SELB VGND VPWR Z
+cinput A VGND 2f
+.ends inlat__rdrv_1
