@@ -87,25 +87,26 @@ cut pc [expr {$c1 + 0.205}] 0.945
 shape poly [expr {$c1 + 0.07}] 0.78 [expr {$c1 + 0.34}] 1.11
 shape poly [expr {$c1 + 0.07}] 0.78 [expr {$s2e + 0.075}] 0.93
 
-# dly: along the gap to a pad set left of the pulse gate's first column
-set dly [dict get $second dly]
-set delayed [dict get $second delayed]
-shape locali $dly 0.86 [expr {$delayed - 0.04}] 1.03
-shape locali [expr {$delayed - 0.21}] 0.78 [expr {$delayed - 0.04}] 1.11
-cut pc [expr {$delayed - 0.125}] 0.945
-shape poly [expr {$delayed - 0.26}] 0.78 [expr {$delayed + 0.075}] 1.11
+# li1 along the gap from a strap to a gate pad set left of its column, clear
+# of the strap on the column's right; a second column of the net is joined
+# in poly under that strap
+proc gate_pad {from column y {partner ""}} {
+    shape locali $from [expr {$y - 0.085}] [expr {$column - 0.04}] [expr {$y + 0.085}]
+    shape locali [expr {$column - 0.21}] [expr {$y - 0.165}] [expr {$column - 0.04}] [expr {$y + 0.165}]
+    cut pc [expr {$column - 0.125}] $y
+    shape poly [expr {$column - 0.26}] [expr {$y - 0.165}] [expr {$column + 0.075}] [expr {$y + 0.165}]
+    if {$partner ne ""} {
+        shape poly [expr {$column - 0.075}] [expr {$y - 0.165}] [expr {$partner + 0.075}] [expr {$y - 0.015}]
+    }
+}
 
-# x: middle p drain down into the gap, along it to the x strap and on to
-# the first driver's pad
+# dly: to the pulse gate's first column
+gate_pad [dict get $second dly] [dict get $second delayed] 0.945
+
+# x: middle p drain down into the gap, past the x strap to the drivers
 set middle [dict get $second x_middle]
-set drive_a [dict get $third drive_a]
-set drive_b [dict get $third drive_b]
-shape locali [expr {$middle - 0.085}] 0.86 [expr {$middle + 0.085}] 1.655
-shape locali $middle 0.86 [expr {$drive_a - 0.125}] 1.03
-shape locali [expr {$drive_a - 0.21}] 0.795 [expr {$drive_a - 0.04}] 1.125
-cut pc [expr {$drive_a - 0.125}] 0.96
-shape poly [expr {$drive_a - 0.26}] 0.795 [expr {$drive_a + 0.075}] 1.125
-shape poly [expr {$drive_a - 0.075}] 0.795 [expr {$drive_b + 0.075}] 0.945
+shape locali [expr {$middle - 0.085}] 0.875 [expr {$middle + 0.085}] 1.655
+gate_pad $middle [dict get $third drive_a] 0.96 [dict get $third drive_b]
 
 # EN: pad above the pulse gate's last column, set right over the x strap
 shape poly [expr {$enable - 0.075}] 1.70 [expr {$enable + 0.075}] 2.185
@@ -114,15 +115,9 @@ cut pc [expr {$enable + 0.205}] 2.02
 shape locali [expr {$enable + 0.04}] 1.935 [expr {$enable_x + 0.085}] 2.105
 inlat::layout::pin EN $enable_column 5
 
-# WP: from its strap along the gap to the second driver pair's pad
+# WP: to the second driver pair
 set wp [dict get $third wp]
-set buffer_a [dict get $third buffer_a]
-set buffer_b [dict get $third buffer_b]
-shape locali $wp 0.875 [expr {$buffer_a - 0.125}] 1.045
-shape locali [expr {$buffer_a - 0.21}] 0.795 [expr {$buffer_a - 0.04}] 1.125
-cut pc [expr {$buffer_a - 0.125}] 0.96
-shape poly [expr {$buffer_a - 0.26}] 0.795 [expr {$buffer_a + 0.075}] 1.125
-shape poly [expr {$buffer_a - 0.075}] 0.795 [expr {$buffer_b + 0.075}] 0.945
+gate_pad $wp [dict get $third buffer_a] 0.96 [dict get $third buffer_b]
 
 # output pins on row 2, each on its strap
 set wp_column [expr {int(round(($wp + 0.10 - 0.23) / 0.46))}]
