@@ -2,7 +2,7 @@ Design review
 =============
 
 Before any design work the plan was reviewed by reviewers who had no part in it, and every finding R1 to R10 and M1 to M5 was fixed in the plan.
-The cases C1 and C2 come from a second reading of the plan, and the finding D1 from drawing the first leaves.
+The cases C1 to C4 come from a second reading of the plan, the finding D1 from drawing the first leaves, and A1 from a review of the changed plan.
 Their rules are written into the cell descriptions, and each stays on the pending list until the part that it concerns exists.
 The table keeps each failing case with its severity, its fix and the test or run that covers it.
 
@@ -54,12 +54,12 @@ The table keeps each failing case with its severity, its fix and the test or run
      - With EN and CLK swapped no pulse comes, the width measurement fails, and the voided run counts as no catch.
      - serious
      - The bench always prints the pulse counts per falling edge with EN high and with EN low, and the rows require exactly 1 and 0.
-     - Not built yet (inlat__pgen_1 bench, rows pulse_count_enabled and pulse_count_disabled, fault pgen_enable_clock_swap)
+     - Rows pulse_count_enabled and pulse_count_disabled of the pulse bench, met at tt, ss and ff. Fault pgen_enable_clock_swap prints a count of 0 and fails pulse_count_enabled. The bench's no-pulse stand-in case in tests/pulse.test prints counts of 0.
    * - R9, pulse bound at the wrong corner
      - The delay chain is 2.13 times slower at ss than at ff, so a 3.9 ns pulse that meets a bound at ff lasts about 8.3 ns at ss and overlaps the next rising edge.
      - serious
      - The end of the write pulse at the far latch, measured from the falling CLK edge, is bounded at 4.0 ns for a 10 ns period at every corner.
-     - Not built yet (pulse bench, row pulse_end)
+     - Row pulse_end of the pulse bench, 1.02 ns at tt, 1.59 ns at ss and 0.71 ns at ff, and row pulse_margin, 3.53, 3.59 and 3.46, in the CI run of ``signoff run``. Fault short_delay_chain leaves a 160 ps pulse at ss against a least write pulse of 245 ps and fails pulse_margin.
    * - R10, CI time
      - A 1,504-transistor proxy takes 7.3 s per 10 ns cycle, so a 288-cycle pattern bench runs about 35 min per corner, past the 30 min bench limit.
      - serious
@@ -98,10 +98,25 @@ The table keeps each failing case with its severity, its fix and the test or run
    * - C2, EN edge with CLK stopped low fires a pulse
      - With CLK stopped low, a floating third-stage node of an address flop drifts and raises EN of another word, and a pulse generator that gates CLK with EN ahead of its delay chain fires on that edge and overwrites the word.
      - serious
-     - An EN edge while CLK is low must give no pulse, so the delay chain is driven by CLK alone. The pulse bench gets a case with EN rising in the low phase and a limit of 0 pulses.
-     - Not built yet (inlat__pgen_1 and its bench)
+     - The delay chain is driven by CLK alone and EN only gates the pulse NAND, so an EN edge after the pulse has ended gives no pulse. An EN rise inside the pulse still shortens or starts one, so EN must hold until the pulse ends, which the macro's decode meets.
+     - Row pulse_count_low_phase (EN pulse in a low phase, and EN toggling while CLK is stopped low for 1 us), met at tt, ss and ff. The EN rise inside the pulse is the stretch row pulse_hold_window and the pending row plan:miss:pgen_en_hold_window.
+   * - C3, retention rows pass without the worst node floating
+     - With D held through the stop, a captured 0 keeps the second stage driven and a captured 1 keeps the first stage low, so a leaky flop passes. In use D changes just after the edge and the worst node floats.
+     - serious
+     - The retention bench switches D both ways just after the hold time and reports the largest excursion, up or down, of all three dynamic nodes.
+     - Not built yet (retention bench, rows retention_droop and retention_errors)
+   * - C4, write-through to Q unbounded and macro timing views unchecked
+     - At ss with a 10 ns period the pulse may end 4.0 ns after the falling edge and the latch and read path take 2.7 ns, so Q changes as the next register samples it. A Liberty with only the rising arc still passes STA.
+     - serious
+     - A falling-CLK-to-Q arc in the macro's Liberty and Verilog, bounded at 4.0 ns, and the macro's timing views compared with a second simulation of the extracted macro.
+     - Not built yet (row write_through_time, pending row plan:macro:timing_check)
    * - D1, leaf met1 across the word-wire tracks
      - The latch bit carries D, Q and its storage node xb over the clocked gate columns in met1, at four heights along most of its 4.14 um width, so a met1 word wire on any of the five tracks between the rails would short to it above every bit.
      - serious
-     - Not fixed yet. The word wires either move to a layer above the met2 bitlines, reaching each pin through a via stack, or the latch is redrawn with its crossings in li1 and poly only. The choice is made with the tiler.
+     - Not fixed yet. The word wires either move to a layer above the met2 bitlines, reaching each pin through a via stack, or the latch is redrawn with its crossings in li1 and poly only. The choice is made with the tiler. The pulse generator is already drawn with met1 on its rails only.
      - Not built yet (tiler and core, pending row plan:macro:core:word_wires)
+   * - A1, first routed block cannot be built from the central cells
+     - The flow's stock stages call tie mapping, buffering, clock-tree synthesis and hold repair, which the central cells cannot serve, and gaps of one to three sites leave the n-wells closer than 1.27 um.
+     - serious
+     - The first block is a structural netlist placed and routed by the project's own OpenROAD script with an ideal clock and the tap as filler.
+     - Not built yet (routed check of the cells configuration)

@@ -60,6 +60,10 @@ Only one contact fits between the rows in a gate column.
 Where the n and p gates of a column carry different signals, the upper gate stops at y = 1.15 um, one end cap below the p row, and is contacted in the upper lane.
 The lower gate's pad is then set beside the column, one poly space clear of the upper gate, because in line it would come within 0.04 um of the upper gate's end.
 
+The pulse generator also routes in poly above the p row.
+Its clock complement runs from y = 2.04 to 2.19 um, which clears by the poly space every gate that ends one end cap above a 0.42 um pfet (1.83 um), and its EN contact sits in the upper lane beside that poly.
+Its gate columns, diffusions and contacts are drawn by ``inlat::layout::group`` from a list of slots and gates, which places a contacted slot 0.43 um and an uncontacted one 0.36 um from gate to gate.
+
 Where it is enforced
 --------------------
 
