@@ -170,7 +170,7 @@ proc inlat::layout::group {left widths items} {
     # slot and gate centres
     set places [dict create]
     set slots {}
-    set edge [expr {$left + 0.125 - 0.14}]
+    set edge $left
     set slot 0
     set count [llength $items]
     for {set i 0} {$i < $count} {incr i} {

@@ -48,5 +48,19 @@ test shape-empty "an empty shape is refused" -body {
     probe {inlat::layout::frame test_inverter 3; inlat::layout::paint locali 0.3 0.5 0.2 0.7}
 } -match glob -result {ERROR: empty locali rectangle*}
 
+test group-pitch "a contacted slot sets gates 0.43 um apart and an inner one 0.36 um" -body {
+    probe {
+        inlat::layout::frame test_inverter 4
+        set places [inlat::layout::group 0.135 {0.42 0.42} {{A A} {gate first} {"" ""} {gate second} {Y Y 0 out} {gate third} {B B}}]
+        list [dict get $places first] [dict get $places second] [dict get $places third] [dict get $places out] [dict get $places right]
+    }
+} -result {OK: 0.475 0.835 1.265 1.050 1.605}
+test group-gate-first "a diffusion group that starts with a gate is refused" -body {
+    probe {inlat::layout::frame test_inverter 3; inlat::layout::group 0.135 {0.42 0.42} {{gate first} {A A}}}
+} -result {ERROR: a diffusion group starts and ends with a slot}
+test group-band "a group wider than the n band is refused" -body {
+    probe {inlat::layout::frame test_inverter 3; inlat::layout::group 0.135 {0.53 0.42} {{A A} {gate first} {Y Y}}}
+} -match glob -result {ERROR: n diffusion 0.235 to 0.765 um leaves its band*}
+
 unset ::env(PROBE_SCRIPT) ::env(PROBE_BUILD)
 cleanupTests
