@@ -185,7 +185,7 @@ The EN pin is a contact above the NAND's last gate.
      - 3.53
      - 1.02
    * - ss_100C_1v60
-     - 878.8
+     - 878.7
      - 134.3 and 244.9
      - 3.59
      - 1.59
