@@ -201,7 +201,7 @@ dict for {name segments} [dict get $search segments] {
         if {[dict exists $waves $file]} {
             continue
         }
-        lassign [read_wave [file join $directory $file]] time clock enable wp wpb
+        lassign [read_wave [file join $directory $file]] time clock - wp wpb
         dict set waves $file time $time
         dict set waves $file wp $wp
         dict set waves $file wpb $wpb

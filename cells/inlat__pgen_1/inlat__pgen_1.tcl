@@ -80,7 +80,6 @@ shape poly [expr {$clock_bar - 0.075}] 1.70 [expr {$clock_bar + 0.075}] 2.19
 # c1: a poly contact beside the first stage's drain, then poly under the
 # dly strap to the second stage's gates
 set c1 [dict get $first c1]
-set s2a [dict get $second s2a]
 set s2e [dict get $second s2e]
 shape locali [expr {$c1 - 0.085}] 0.78 [expr {$c1 + 0.29}] 1.11
 cut pc [expr {$c1 + 0.205}] 0.945
