@@ -1,4 +1,4 @@
-CELLS := inlat__latch_1 inlat__rdrv_1 inlat__pgen_1 inlat__tap_1
+CELLS := inlat__latch_1 inlat__rdrv_1 inlat__pgen_1 inlat__dfxtp_1 inlat__dfxtp_2 inlat__tap_1
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE := $(wildcard inlat/*.tcl)

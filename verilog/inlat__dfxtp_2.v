@@ -1,0 +1,12 @@
+`timescale 1ns / 1ps
+
+module inlat__dfxtp_2 (
+    input CLK,
+    input D,
+    output reg Q,
+    inout VGND,
+    inout VPWR
+);
+    always @(posedge CLK)
+        Q <= D;
+endmodule
