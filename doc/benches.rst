@@ -130,3 +130,226 @@ The stand-in latch integrates a write window that follows WP and WPB, so its lea
      - a missing search file and a garbled number make the measurement exit with an error and print no figure
 
 The least write pulses come out one bisection step (0.12 ps) above the stand-in's constant, because the search reports the upper end of its last interval.
+
+Retention bench
+---------------
+
+``benches/retention.sp`` holds the two TSPC flops, inlat__dfxtp_1 and inlat__dfxtp_2, fed by the same CLK and D.
+The Q of inlat__dfxtp_1 is loaded by 5 fF.
+The Q of inlat__dfxtp_2 drives the data write bitline of one bit column, which is its met2 wire and the D inputs of eight latch bits.
+The latches are held opaque with WP at VGND and WPB at VPWR, and each latch's Q is left on its own node.
+The bench runs at 125 C at every corner, where the dynamic nodes leak fastest.
+``benches/retention.tcl`` reads the waveforms that the deck writes and prints the figures.
+
+The three dynamic nodes of each flop are probed by their schematic names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - While CLK is low
+     - While CLK is high
+   * - first
+     - complement of D
+     - held
+   * - second
+     - precharged to VDD
+     - captured D, floating when it is 1
+   * - third
+     - held
+     - complement of the captured D, driven
+
+Q is the complement of third.
+
+Bitline wire
+~~~~~~~~~~~~
+
+The write bitline runs in met2 across nine rows of 2.38 um, 21.42 um in all, and the deck places it as one capacitance of 4.22 fF on the Q of inlat__dfxtp_2.
+Its resistance, about 19 ohm at 0.893 ohm/um, is left out.
+The capacitance is that of a Magic extraction with the kit's rules (``tests/cases/bitline_wire.tcl``, checked by ``tests/retention.test``).
+It draws five met2 tracks of the least width, 0.14 um, at the 0.46 um track pitch, over a met1 rail (0.48 um wide) at every row edge and li1 between the rails, and takes the middle track.
+The tracks beside the bitline are taken as quiet, so their coupling goes to ground.
+The bitline covers half of the rail at each of its ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupled to
+     - Capacitance (fF)
+   * - each neighbouring track, 0.0806 fF/um
+     - 1.727
+   * - eight whole met1 rails at 0.0499 fF and two half rails at 0.0283 fF
+     - 0.455
+   * - seven li1 strips at 0.0311 fF and the two end strips at 0.0309 fF
+     - 0.279
+   * - substrate
+     - 0.033
+
+The total is 2 x 1.727 + 0.455 + 0.279 + 0.033 = 4.222 fF.
+The word wires that cross the bitline are left out, because their layer is not decided yet.
+On met1 they would add about 0.035 fF a crossing, 0.56 fF for the sixteen crossings of eight rows.
+
+Stimulus
+~~~~~~~~
+
+CLK runs with 5 ns phases and 50 ps ramps, and its first rising edge is at 2 ns.
+D switches 100 ps after each rising edge of CLK (between 50% points), away from the value just captured, so a D edge inside the hold time would show as a wrong capture in ``q_errors``.
+Every capture differs from the value held before it.
+A stop of 24 ns is 20% beyond the 20 ns phase limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stop
+     - CLK
+     - Captured
+     - D during the stop
+     - Captured after it
+   * - 1
+     - high for 24 ns
+     - 0
+     - rises
+     - 1
+   * - 2
+     - high for 24 ns
+     - 1
+     - falls
+     - 0
+   * - 3
+     - high for 5 ns, then low for 24 ns
+     - 0
+     - rises in the high phase
+     - 1
+   * - 4
+     - high for 5 ns, then low for 24 ns
+     - 1
+     - falls in the high phase
+     - 0
+   * - 5
+     - high for 1 us
+     - 0
+     - rises, falls at 500 ns and rises at 750 ns
+     - 1, then 0
+   * - 6
+     - high for 1 us
+     - 1
+     - falls, rises at 500 ns and falls at 750 ns
+     - 0, then 1
+
+The two edges after each long stop are 10 ns apart, and the run ends 3 ns after the last edge, at 2161 ns.
+The deck writes the supply and its counts of stops and long stops to ``retention_run.txt`` beside the waveforms, and the measurement refuses a run in which it finds other counts.
+
+Every ramp end and 50% point of CLK and D is a corner of its source, so ngspice steps through each 50 ps ramp in 13 ps or less and places a point on each crossing.
+The step limit is otherwise 200 ps.
+
+Figures
+~~~~~~~
+
+The CLK crossings are found at half VDD by linear interpolation between the simulated points.
+A phase longer than 15 ns is a stop, and one longer than 500 ns a long stop.
+The captured value V of a stop is D at the rising crossing of its capturing edge, which for a low stop is the rising edge before it.
+
+In each of stops 1 to 4 every node is compared with the level that the captured value gives it.
+first is transparent while CLK is low and is not measured in a low stop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Level in a high stop
+     - Level in a low stop
+   * - first
+     - complement of V
+     - not measured
+   * - second
+     - V
+     - high
+   * - third
+     - complement of V
+     - complement of V
+
+A node's window starts 1 ns after the edge that begins the stopped phase and ends at the CLK crossing that ends it.
+The window does not start at the edge or at the D switch, because the stage that the edge drives is still settling there.
+second is precharged only from the falling edge on, and third of inlat__dfxtp_2 takes about 200 ps to fall at ss, so either would read as droop.
+A step that the edge or the D switch leaves on a floating node remains and is measured.
+A node whose level is high has an excursion of VDD less its least value in the window, and one whose level is low has its greatest value.
+A node that stays beyond its level, as CLK can lift a precharged node above VDD, counts as 0.
+
+Q is checked against half VDD in two ways.
+During a stop, from 1 ns after the capturing edge to the end of the window, Q must stay on the side of the captured value.
+After an edge, Q 2 ns later must be on the side of D at that edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Definition
+   * - ``droop_pct``
+     - The largest excursion of any node in stops 1 to 4, in % of VDD
+   * - ``droop_first_pct``, ``droop_second_pct``, ``droop_third_pct``
+     - The largest excursion of that node in stops 1 to 4, in % of VDD
+   * - ``q_errors``
+     - The wrong Q values of stops 1 to 4, checked during each stop and after the rising edge that ends it (0 to 8)
+   * - ``high_stop_errors``
+     - The wrong Q values of stops 5 and 6, checked during each stop and after each of the two edges that follow it (0 to 6)
+
+Every figure is printed once for each drive, first for inlat__dfxtp_1 and then for inlat__dfxtp_2, and sign-off judges both values.
+The figures are printed even when a flop never captures, so a broken cell fails a row and never voids the run.
+A missing or garbled file, an unparsed line, or counts of stops other than the deck's make ``benches/retention.tcl`` exit with an error and print no figure.
+A probed node that does not exist makes ngspice report an error and write no waveforms, so it fails the same way.
+
+Tests
+~~~~~
+
+``tests/retention.test`` runs the deck and ``benches/retention.tcl`` on stand-in cells made of ideal elements (``tests/cases/retention_*.sp``), whose figures follow from their construction and are written in each case file.
+Every node of the stand-in flop is 10 fF, charged with a 1 ps time constant while its clock phase is open and floating while it is shut.
+A case adds resistors that let one node leak to VGND or VPWR, so it moves by a known exponential during a stop.
+The stand-in latch only loads the bitline.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - retention_ideal
+     - nodes that never move give droops under 0.1% and no error
+   * - retention_first_down, retention_first_up
+     - first leaking from VDD in stop 1 (drive 1) or from 0 in stop 2 (drive 2) in 240 ns gives 9.52%, within 1% of VDD, on its own drive only
+   * - retention_flip
+     - third leaking up in stop 4 (drive 1), and second leaking down in stop 2 and the long stop 6 (drive 2), in 10 ns, give one error in each of those stops
+   * - retention_stuck
+     - a flop with every node and Q at VGND gives droops of 100%, 4 errors in stops 1 to 4 and 3 in the long stops
+   * - retention_stops_12, retention_stops_21
+     - first moving 9.36% in one of stops 1 and 2 and 3.12% in the other, in both orders, gives 9.36%
+   * - retention_nodes_13, retention_nodes_31
+     - first and third moving 9.52% and 4.88%, in both orders, give a droop of 9.52%
+   * - retention_limit
+     - first moving 20.43% in stop 1 is printed above 20
+   * - retention_no_third
+     - a drive-1 flop without a net named third makes ngspice report an error, and the measurement prints no figure
+
+The same test refuses a run folder without either file, with a garbled number, with a line that lacks a column and with a NaN.
+It also repeats the extraction of the bitline wire and checks that the deck's capacitance is within 0.02 fF of it.
+
+Clock-to-Q bench
+----------------
+
+``benches/flop.sp`` loads the Q of each flop with 5 fF and drives CLK and D with 50 ps ramps, as the datasheet of sky130_fd_sc_hd__dfxtp_1 is measured.
+CLK rises at 2, 6 and 10 ns, and D rises at 3 ns and falls at 7 ns, so the second edge captures a 1 and the third a 0 after a known 1 and 0.
+Delays run from the 50% point of CLK to the 50% point of Q.
+It prints ``clock_q_rise_ps`` and ``clock_q_fall_ps`` of inlat__dfxtp_1, the slower of the two as ``clock_q_ps``, and ``clock_q2_rise_ps`` and ``clock_q2_fall_ps`` of inlat__dfxtp_2.
+The stretch row flop_clock_q holds ``clock_q_ps`` against 315 ps at tt.
+
+``tests/flop.test`` runs the deck on stand-in flops whose Q is a source that crosses half VDD a set time after the CLK edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - flop_rise_200_fall_300, flop_rise_300_fall_200
+     - a 200 ps and a 300 ps delay in both orders are printed within 2 ps, and the slower is taken each time
+   * - flop_stuck
+     - a Q that never moves fails the run and prints no delay
+   * - flop_missing
+     - a deck without the netlist of inlat__dfxtp_2 fails the run

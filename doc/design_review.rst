@@ -18,8 +18,8 @@ The table keeps each failing case with its severity, its fix and the test or run
    * - R1, TSPC retention at 125 C
      - At ff and 125 C a floating node reaches 20% of VDD in 47 ns (second stage, CLK stopped high) or 105 ns (third stage, CLK stopped low), and Q flips by 500 ns, so the planned 1 MHz minimum clock fails.
      - serious
-     - Each CLK phase lasts at most 20 ns (25 MHz minimum at 50% duty). The retention bench stops CLK for 24 ns in either phase at 125 C at tt, ss and ff.
-     - Not built yet (retention bench of the TSPC flops, rows retention_droop and retention_errors)
+     - Each low phase of CLK lasts at most 20 ns (25 MHz minimum at 50% duty), and keepers hold the flops through a high phase of any length. The retention bench stops CLK for 24 ns in either phase at 125 C at tt, ss and ff.
+     - Rows retention_droop and retention_errors of the retention bench, which runs both flops at tt, ss and ff at 125 C (figures in Leaf cells, inlat__dfxtp_1 and inlat__dfxtp_2).
    * - R2, stopped clock writes a word
      - CLK held high past the retention time lets the captured WE or address drift, and the first falling edge after the restart fires a pulse generator that overwrites a word.
      - serious
@@ -89,12 +89,12 @@ The table keeps each failing case with its severity, its fix and the test or run
      - A 45/55 clock at the minimum frequency has a phase longer than the one tested.
      - minor
      - The limit is stated per phase (20 ns) and tested 20% beyond it (24 ns).
-     - Not built yet (retention bench)
+     - The retention bench stops CLK for 24 ns in the high and in the low phase after a captured 0 and a captured 1 (rows retention_droop and retention_errors).
    * - C1, WE or address drifts with CLK stopped high
      - With CLK stopped high at ff and 125 C, a captured WE of 0 drifts to 1 as a second-stage node floats up, a word's EN rises, and the next falling CLK edge writes a word that was never written. A drifting address bit redirects a pending write in the same way.
      - serious
-     - The WE and address flops get clocked keepers on their first- and second-stage nodes. The clock-stop bench also changes WE and A during the stop and runs with a write pending.
-     - Not built yet (TSPC flops and the macro clock-stop bench)
+     - Both flop drives hold their first- and second-stage nodes while CLK is high: a clocked keeper holds the first-stage node low, and an nfet gated by the second-stage node stops D from discharging the first stage, so the second stage stays driven low. The clock-stop bench also changes WE and A during the stop and runs with a write pending.
+     - Flop part: row high_stop_errors of the retention bench, a 1 us stop with CLK high at 125 C with D switched both ways, at tt, ss and ff. Macro part: not built yet (macro clock-stop bench, rows clock_stop_writes and clock_stop_pending_errors).
    * - C2, EN edge with CLK stopped low fires a pulse
      - With CLK stopped low, a floating third-stage node of an address flop drifts and raises EN of another word, and a pulse generator that gates CLK with EN ahead of its delay chain fires on that edge and overwrites the word.
      - serious
@@ -104,7 +104,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - With D held through the stop, a captured 0 keeps the second stage driven and a captured 1 keeps the first stage low, so a leaky flop passes. In use D changes just after the edge and the worst node floats.
      - serious
      - The retention bench switches D both ways just after the hold time and reports the largest excursion, up or down, of all three dynamic nodes.
-     - Not built yet (retention bench, rows retention_droop and retention_errors)
+     - Rows retention_droop and retention_errors: the retention bench switches D 100 ps after each capturing edge, away from the captured value, and measures first, second and third against their levels.
    * - C4, write-through to Q unbounded and macro timing views unchecked
      - At ss with a 10 ns period the pulse may end 4.0 ns after the falling edge and the latch and read path take 2.7 ns, so Q changes as the next register samples it. A Liberty with only the rising arc still passes STA.
      - serious

@@ -64,6 +64,10 @@ The pulse generator also routes in poly above the p row.
 Its clock complement runs from y = 2.04 to 2.19 um, which clears by the poly space every gate that ends one end cap above a 0.42 um pfet (1.83 um), and its EN contact sits in the upper lane beside that poly.
 Its gate columns, diffusions and contacts are drawn by ``inlat::layout::group`` from a list of slots and gates, which places a contacted slot 0.43 um and an uncontacted one 0.36 um from gate to gate.
 
+The flops use the same rows and lanes.
+Their clock runs in a poly lane above the p row (y = 2.04 to 2.19 um) that joins three gate columns, and the D and CLK pads lie in the gap between the rows.
+Their gate columns, diffusions and contacts are placed by ``inlat::flop::draw`` from a list of slot widths, so that a pad beside a column can be given the space it needs.
+
 Where it is enforced
 --------------------
 

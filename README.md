@@ -2,7 +2,7 @@
 
 Inlat is a Tcl package that builds `inlat_rf8x8`, an 8-word by 8-bit register-file macro for SKY130 (sky130A, transistor level), from its own leaf cells. Every leaf has an xschem schematic, which is written first and is the source of truth, and a Magic Tcl script that draws the layout against it in the `inlat7t` row template (0.46 um sites, 2.38 um high). The package runs inside Magic.
 
-So far the template and the leaf cells `inlat__latch_1`, `inlat__rdrv_1`, `inlat__pgen_1` and `inlat__tap_1` are built, with the pulse bench of the pulse generator (`benches/pulse.sp`, measured by `benches/pulse.tcl`). The other leaves, the macro and its benches, the characterisation (Liberty, Verilog with delays and datasheets) and the routed block that the specification asks for are not built yet. Each of them is an open row in `signoff/pending`.
+So far the template and the leaf cells `inlat__latch_1`, `inlat__rdrv_1`, `inlat__pgen_1`, `inlat__dfxtp_1`, `inlat__dfxtp_2` and `inlat__tap_1` are built, with the pulse bench of the pulse generator (`benches/pulse.sp`, measured by `benches/pulse.tcl`), the retention bench of the flops (`benches/retention.sp`, measured by `benches/retention.tcl`) and their clock-to-Q bench (`benches/flop.sp`). The other leaves, the macro and its benches, the characterisation (Liberty, Verilog with delays and datasheets) and the routed block that the specification asks for are not built yet. Each of them is an open row in `signoff/pending`.
 
 ## Requirements
 
