@@ -1,0 +1,40 @@
+# the script that sources these sets bench, which names it in messages
+
+proc fail {message} {
+    puts stderr "$::bench: $message"
+    exit 1
+}
+
+proc read_lines {path} {
+    if {![file readable $path]} {
+        fail "$path is missing or unreadable"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return [split [string trim $text] \n]
+}
+
+proc number {word where} {
+    if {![string is double -strict $word] || [regexp -nocase {nan|inf} $word]} {
+        fail "$where: '$word' is not a number"
+    }
+    return [expr {double($word)}]
+}
+
+# times at which a waveform crosses a level, by linear interpolation
+proc crossings {time values level sense} {
+    set found {}
+    set count [llength $time]
+    for {set i 1} {$i < $count} {incr i} {
+        set before [expr {[lindex $values [expr {$i - 1}]] - $level}]
+        set after [expr {[lindex $values $i] - $level}]
+        if {($sense eq "rise" && $before < 0 && $after >= 0)
+                || ($sense eq "fall" && $before >= 0 && $after < 0)} {
+            set t0 [lindex $time [expr {$i - 1}]]
+            set t1 [lindex $time $i]
+            lappend found [expr {$t0 + ($t1 - $t0) * $before / ($before - $after)}]
+        }
+    }
+    return $found
+}
