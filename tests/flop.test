@@ -3,43 +3,14 @@ namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
+source [file join $root tests bench.tcl]
 set names {clock_q_rise_ps clock_q_fall_ps clock_q_ps clock_q2_rise_ps clock_q2_fall_ps}
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-# the case's cells ahead of the bench, as sign-off composes the deck; the
-# figures that ngspice echoes, or an error naming the run folder
+# the figures that ngspice echoes, or an error naming the run folder
 proc simulate {case} {
-    global root cases names
-    close [file tempfile folder inlat_flop]
-    file delete $folder
-    file mkdir $folder
-    set bench_lines [split [read_text [file join $root benches flop.sp]] \n]
-    set deck "clock to Q bench on the stand-in flops of $case\n.param vdd=1.8\n.temp 25\n"
-    append deck [read_text [file join $cases $case]] \n [join [lrange $bench_lines 1 end] \n]
-    write_text [file join $folder deck.sp] $deck
-    write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
-
-    set here [pwd]
-    cd $folder
-    try {
-        set failed [catch {exec ngspice -b deck.sp </dev/null 2>@1} log]
-    } finally {
-        cd $here
-    }
-    set errors [regexp -all -inline -line -nocase {^\s*error.*$} $log]
-    if {$failed || [llength $errors]} {
+    global names
+    lassign [run_deck flop $case] folder log errors
+    if {[llength $errors]} {
         error "ngspice failed in $folder"
     }
     set printed [dict create]

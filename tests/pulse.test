@@ -3,50 +3,9 @@ namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
-set bench [file join $root benches pulse.tcl]
+source [file join $root tests bench.tcl]
 set names {width_ps least_one_ps least_zero_ps least_write_ps margin_ratio end_ns
     count_enabled count_disabled disabled_peak_pct count_low_phase count_hold_window}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc fresh_folder {} {
-    close [file tempfile path inlat_pulse]
-    file delete $path
-    file mkdir $path
-    return $path
-}
-
-# exit code, standard output and standard error of the measurement
-proc measure {folder} {
-    global bench
-    lassign [chan pipe] errors sink
-    set channel [open |[list tclsh $bench $folder 2>@ $sink </dev/null]]
-    close $sink
-    set output [read $channel]
-    set code 0
-    if {[catch {close $channel} result options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] ne "CHILDSTATUS"} {
-            close $errors
-            return -code error "pulse.tcl did not run: $result"
-        }
-        set code [lindex $status 2]
-    }
-    set message [string trim [read $errors]]
-    close $errors
-    return [list $code $output $message]
-}
 
 # every line must be one figure, and every figure must be there once
 proc figures {output} {
@@ -67,36 +26,12 @@ proc figures {output} {
     return $printed
 }
 
-proc figure_lines {output} {
-    return [regexp -all -inline -line {^\s*\w+\s*=.*$} $output]
-}
-
-# the case's cells ahead of the bench, as sign-off composes the deck
 proc simulate {case} {
-    global root cases
-    set folder [fresh_folder]
-    set bench_lines [split [read_text [file join $root benches pulse.sp]] \n]
-    set deck "pulse bench on the stand-in cells of $case\n.param vdd=1.8\n.temp 25\n"
-    append deck [read_text [file join $cases $case]] \n [join [lrange $bench_lines 1 end] \n]
-    write_text [file join $folder deck.sp] $deck
-    write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
-
-    set here [pwd]
-    cd $folder
-    try {
-        set failed [catch {exec ngspice -b deck.sp </dev/null 2>@1} log]
-    } finally {
-        cd $here
+    lassign [run_deck pulse $case] folder log errors
+    if {[llength $errors]} {
+        error "ngspice failed in $folder:\n[join $errors \n]"
     }
-
-    # a failed run keeps its folder, which the message names
-    set errors [regexp -all -inline -line -nocase {^\s*error.*$} $log]
-    if {$failed || [llength $errors]} {
-        set shown [expr {[llength $errors] ? [join $errors \n] : [join [lrange [split $log \n] end-10 end] \n]}]
-        error "ngspice failed in $folder:\n$shown"
-    }
-
-    lassign [measure $folder] code output message
+    lassign [measure pulse $folder] code output message
     if {$code != 0} {
         error "pulse.tcl exited with $code in $folder: $message"
     }
@@ -222,11 +157,11 @@ test pulse-peak-51 "a pulse that peaks at 51% of VDD is measured between its hal
 
 # run folders that the measurement must refuse
 test pulse-no-search "a run folder without pulse_search.txt is refused" -body {
-    lassign [measure [file join $cases pulse_no_search]] code output message
+    lassign [measure pulse [file join $cases pulse_no_search]] code output message
     list [expr {$code != 0}] [figure_lines $output] $message
 } -match glob -result {1 {} {pulse: *pulse_no_search/pulse_search.txt is missing or unreadable}}
 test pulse-garbled "a garbled number in pulse_wave.txt is refused" -body {
-    lassign [measure [file join $cases pulse_garbled]] code output message
+    lassign [measure pulse [file join $cases pulse_garbled]] code output message
     list [expr {$code != 0}] [figure_lines $output] $message
 } -match glob -result {1 {} {pulse: *pulse_garbled/pulse_wave.txt: '1.8O000000e+00' is not a number}}
 
@@ -239,13 +174,13 @@ test pulse-folders-repaired "both run folders are measured once repaired" -setup
         file copy [file join $cases pulse_no_search $file] $repaired
     }
     file copy [file join $cases pulse_garbled pulse_search.txt] $repaired
-    lassign [measure $repaired] code output
+    lassign [measure pulse $repaired] code output
     lappend results $code [dict size [figures $output]]
 
     set wave [read_text [file join $cases pulse_garbled pulse_wave.txt]]
     write_text [file join $repaired pulse_wave.txt] [string map {1.8O000000e+00 1.80000000e+00} $wave]
     file copy -force [file join $cases pulse_garbled pulse_stop.txt] $repaired
-    lassign [measure $repaired] code output
+    lassign [measure pulse $repaired] code output
     lappend results $code [dict size [figures $output]]
 } -cleanup {
     file delete -force $repaired

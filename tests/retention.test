@@ -3,78 +3,10 @@ namespace import tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
-set bench [file join $root benches retention.tcl]
+source [file join $root tests bench.tcl]
 set deck_path [file join $root benches retention.sp]
 set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 set names {droop_pct droop_first_pct droop_second_pct droop_third_pct q_errors high_stop_errors}
-
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc fresh_folder {} {
-    close [file tempfile path inlat_retention]
-    file delete $path
-    file mkdir $path
-    return $path
-}
-
-# the case's cells ahead of the bench, as sign-off composes the deck, run in
-# a fresh folder that is returned with the error lines of the log
-proc run_deck {case} {
-    global cases deck_path
-    set folder [fresh_folder]
-    set bench_lines [split [read_text $deck_path] \n]
-    set deck "retention bench on the stand-in cells of $case\n.param vdd=1.8\n.temp 25\n"
-    append deck [read_text [file join $cases $case]] \n [join [lrange $bench_lines 1 end] \n]
-    write_text [file join $folder deck.sp] $deck
-    write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
-
-    set here [pwd]
-    cd $folder
-    try {
-        set failed [catch {exec ngspice -b deck.sp </dev/null 2>@1} log]
-    } finally {
-        cd $here
-    }
-
-    # ngspice can print an error in the middle of a progress line
-    set errors [regexp -all -inline -line -nocase {\merror\M.*$} $log]
-    if {$failed && ![llength $errors]} {
-        set errors [list [join [lrange [split $log \n] end-10 end] \n]]
-    }
-    return [list $folder $errors]
-}
-
-# exit code, standard output and standard error of the measurement
-proc measure {folder} {
-    global bench
-    lassign [chan pipe] errors sink
-    set channel [open |[list tclsh $bench $folder 2>@ $sink </dev/null]]
-    close $sink
-    set output [read $channel]
-    set code 0
-    if {[catch {close $channel} result options]} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] ne "CHILDSTATUS"} {
-            close $errors
-            return -code error "retention.tcl did not run: $result"
-        }
-        set code [lindex $status 2]
-    }
-    set message [string trim [read $errors]]
-    close $errors
-    return [list $code $output $message]
-}
 
 # every line must be one figure, and every figure must come once for each
 # drive, drive 1 first
@@ -96,16 +28,12 @@ proc figures {output} {
     return $printed
 }
 
-proc figure_lines {output} {
-    return [regexp -all -inline -line {^\s*\w+\s*=.*$} $output]
-}
-
 proc simulate {case} {
-    lassign [run_deck $case] folder errors
+    lassign [run_deck retention $case] folder log errors
     if {[llength $errors]} {
         error "ngspice failed in $folder:\n[join $errors \n]"
     }
-    lassign [measure $folder] code output message
+    lassign [measure retention $folder] code output message
     if {$code != 0} {
         error "retention.tcl exited with $code in $folder: $message"
     }
@@ -204,8 +132,8 @@ test retention-limit "a droop just past the 20% row is printed above 20" -body {
 } -result {1 {}}
 
 test retention-no-third "a stand-in without a third net fails the run and prints no figure" -body {
-    lassign [run_deck retention_no_third.sp] folder errors
-    lassign [measure $folder] code output message
+    lassign [run_deck retention retention_no_third.sp] folder log errors
+    lassign [measure retention $folder] code output message
     file delete -force $folder
     list [string match -nocase "*no such vector x1.third*" $errors] [expr {$code != 0}] [figure_lines $output] $message
 } -match glob -result {1 1 {} {retention: *retention_wave.txt is missing or unreadable}}
@@ -214,7 +142,7 @@ test retention-no-third "a stand-in without a third net fails the run and prints
 proc spoiled {change} {
     global good
     if {![info exists good]} {
-        lassign [run_deck retention_ideal.sp] good errors
+        lassign [run_deck retention retention_ideal.sp] good log errors
         if {[llength $errors]} {
             error "ngspice failed in $good:\n[join $errors \n]"
         }
@@ -245,7 +173,7 @@ proc spoiled {change} {
         }
     }
     try {
-        lassign [measure $folder] code output message
+        lassign [measure retention $folder] code output message
     } finally {
         file delete -force $folder
     }
