@@ -66,7 +66,7 @@ Its gate columns, diffusions and contacts are drawn by ``inlat::layout::group`` 
 
 The flops use the same rows and lanes.
 Their clock runs in a poly lane above the p row (y = 2.04 to 2.19 um) that joins three gate columns, and the D and CLK pads lie in the gap between the rows.
-Their gate columns, diffusions and contacts are placed by ``inlat::flop::draw`` from a list of slot widths, so that a pad beside a column can be given the space it needs.
+Their gate columns, diffusions and contacts are drawn by ``inlat::flop::draw``, which places them with ``inlat::layout::places`` from a list of slot widths, so that a pad beside a column can be given the space it needs. ``inlat::layout::group`` places its slots with the same procedure.
 
 Where it is enforced
 --------------------

@@ -29,43 +29,6 @@ proc inlat::flop::strap {x y0 y1} {
     shape locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
 }
 
-# centres of slots and gates from {kind name ?width?}: a slot's width runs
-# from gate edge to gate edge, and an end slot holds its contact 0.14 um from
-# the gate and 0.125 um from the diffusion's edge
-proc inlat::flop::places {left items} {
-    set places [dict create]
-    set edge $left
-    foreach item $items {
-        lassign $item kind name width
-        switch -- $kind {
-            gate {
-                dict set places $name [format %.3f [expr {$edge + 0.075}]]
-                set edge [expr {$edge + 0.15}]
-            }
-            start {
-                dict set places $name [format %.3f [expr {$edge + 0.125}]]
-                set edge [expr {$edge + 0.265}]
-            }
-            slot {
-                dict set places $name [format %.3f [expr {$edge + $width / 2.0}]]
-                set edge [expr {$edge + $width}]
-            }
-            end {
-                dict set places $name [format %.3f [expr {$edge + 0.14}]]
-                set edge [expr {$edge + 0.265}]
-            }
-            space {
-                set edge [expr {$edge + $width}]
-            }
-            default {
-                error "unknown item kind '$kind'"
-            }
-        }
-    }
-    dict set places right [format %.3f $edge]
-    return $places
-}
-
 # TSPC flip-flop whose first stage is held by a clocked keeper; drive 2 has
 # a second finger in the output inverter
 proc inlat::flop::draw {cell drive sites} {
@@ -86,7 +49,7 @@ proc inlat::flop::draw {cell drive sites} {
     } else {
         lappend items {slot s11 0.46} {gate c11} {end s12}
     }
-    set places [places 0.325 $items]
+    set places [inlat::layout::places 0.325 $items]
     dict for {name value} $places {
         set $name $value
     }

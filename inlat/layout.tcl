@@ -153,6 +153,44 @@ proc inlat::layout::contact {type x y} {
     paint $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+# centres of slots and gates from {kind name ?width?}: a slot's width runs
+# from gate edge to gate edge, and an end slot holds its contact 0.14 um from
+# the gate and 0.125 um from the diffusion's edge
+proc inlat::layout::places {left items} {
+    namespace upvar ::inlat::template length length
+    set places [dict create]
+    set edge $left
+    foreach item $items {
+        lassign $item kind name width
+        switch -- $kind {
+            gate {
+                dict set places $name [format %.3f [expr {$edge + $length / 2.0}]]
+                set edge [expr {$edge + $length}]
+            }
+            start {
+                dict set places $name [format %.3f [expr {$edge + 0.125}]]
+                set edge [expr {$edge + 0.265}]
+            }
+            slot {
+                dict set places $name [format %.3f [expr {$edge + $width / 2.0}]]
+                set edge [expr {$edge + $width}]
+            }
+            end {
+                dict set places $name [format %.3f [expr {$edge + 0.14}]]
+                set edge [expr {$edge + 0.265}]
+            }
+            space {
+                set edge [expr {$edge + $width}]
+            }
+            default {
+                error "unknown item kind '$kind'"
+            }
+        }
+    }
+    dict set places right [format %.3f $edge]
+    return $places
+}
+
 # gate columns of one diffusion group, left to right; each slot is
 # {n p ?extra? ?name?} with the net contacted in each row ("" for a node
 # between two gates), and each gate is {gate name} with the group's widths
@@ -167,18 +205,16 @@ proc inlat::layout::group {left widths items} {
         error "a diffusion group starts and ends with a slot"
     }
 
-    # slot and gate centres
-    set places [dict create]
+    # slot and gate centres; the first and last slots are diffusion ends,
+    # with any extra width between their contact and the gate
+    set sequence {}
     set slots {}
-    set edge $left
     set slot 0
     set count [llength $items]
     for {set i 0} {$i < $count} {incr i} {
         set item [lindex $items $i]
         if {[lindex $item 0] eq "gate"} {
-            set x [expr {$edge + $length / 2.0}]
-            dict set places [lindex $item 1] [format %.3f $x]
-            set edge [expr {$edge + $length}]
+            lappend sequence $item
             continue
         }
         lassign $item n p extra name
@@ -188,27 +224,21 @@ proc inlat::layout::group {left widths items} {
         if {$name eq ""} {
             set name slot$slot
         }
-        set contacted [expr {$n ne "" || $p ne ""}]
-        set first [expr {$i == 0}]
-        set last [expr {$i == $count - 1}]
-        if {$first || $last} {
-            set width [expr {0.14 + $extra}]
-            set x [expr {$first ? $left + 0.125 : $edge + 0.14 + $extra}]
-        } elseif {$contacted} {
-            set width [expr {0.28 + $extra}]
-            set x [expr {$edge + $width / 2.0}]
+        if {$i == 0} {
+            lappend sequence [list start $name] [list space - $extra]
+        } elseif {$i == $count - 1} {
+            lappend sequence [list space - $extra] [list end $name]
+        } elseif {$n ne "" || $p ne ""} {
+            lappend sequence [list slot $name [expr {0.28 + $extra}]]
         } else {
-            set width [expr {0.21 + $extra}]
-            set x [expr {$edge + $width / 2.0}]
+            lappend sequence [list slot $name [expr {0.21 + $extra}]]
         }
-        dict set places $name [format %.3f $x]
         lappend slots [list $name $n $p]
         incr slot
-        set edge [expr {$first ? $x + 0.14 : $edge + $width}]
     }
-    set right [expr {[dict get $places [lindex $slots end 0]] + 0.125}]
+    set places [places $left $sequence]
+    set right [dict get $places right]
     dict set places left [format %.3f $left]
-    dict set places right [format %.3f $right]
 
     # diffusion, gates and contacts
     diffusion n $left $right $n_low $n_high

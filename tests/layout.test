@@ -62,11 +62,11 @@ test group-band "a group wider than the n band is refused" -body {
     probe {inlat::layout::frame test_inverter 3; inlat::layout::group 0.135 {0.53 0.42} {{A A} {gate first} {Y Y}}}
 } -match glob -result {ERROR: n diffusion 0.235 to 0.765 um leaves its band*}
 
-test flop-places "a start slot, a contacted slot and an end slot set the flop's gate centres" -body {
-    probe {inlat::flop::places 0.135 {{start a} {gate g1} {slot b 0.28} {gate g2} {end c} {space gap 0.27} {start d}}}
+test places "a start slot, a contacted slot and an end slot set the gate centres" -body {
+    probe {inlat::layout::places 0.135 {{start a} {gate g1} {slot b 0.28} {gate g2} {end c} {space gap 0.27} {start d}}}
 } -result {OK: a 0.260 g1 0.475 b 0.690 g2 0.905 c 1.120 d 1.640 right 1.780}
-test flop-places-kind "an unknown item kind is refused" -body {
-    probe {inlat::flop::places 0.135 {{start a} {column g1}}}
+test places-kind "an unknown item kind is refused" -body {
+    probe {inlat::layout::places 0.135 {{start a} {column g1}}}
 } -result {ERROR: unknown item kind 'column'}
 
 unset ::env(PROBE_SCRIPT) ::env(PROBE_BUILD)

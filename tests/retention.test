@@ -83,11 +83,11 @@ proc moved {tau {distance 1.0}} {
 test retention-ideal "nodes that never move give no droop and Q no error" -body {
     compare [simulate retention_ideal.sp] {} {}
 } -result {}
-test retention-first-down "first falling from VDD through 240 ns in a high stop droops as by hand" -body {
+test retention-first-down "first falling from VDD through 240 ns in a high stop droops by 1 - exp(-t/RC)" -body {
     set droop [list [moved 240] 1.0]
     compare [simulate retention_first_down.sp] [list droop_pct $droop droop_first_pct $droop] {}
 } -result {}
-test retention-first-up "first rising from 0 through 240 ns in a high stop droops as by hand" -body {
+test retention-first-up "first rising from 0 through 240 ns in a high stop droops by 1 - exp(-t/RC)" -body {
     set droop [list [moved 240] 1.0]
     compare [simulate retention_first_up.sp] {} [list droop_pct $droop droop_first_pct $droop]
 } -result {}
