@@ -8,12 +8,14 @@
 * in time for both pulses, so it has two.
 
 * matched lines give CLK 300, 600 and 900 ps late
+* lossless ltra lines stand in for t lines, because the t element of
+* ngspice 45 reads freed memory on the bench's second transient run
 .subckt inlat__pgen_1 CLK EN VGND VPWR WP WPB
-tfirst CLK VGND first VGND z0=50 td=300p
+ofirst CLK VGND first VGND line_300
 rfirst first VGND 50
-tsecond CLK VGND second VGND z0=50 td=600p
+osecond CLK VGND second VGND line_600
 rsecond second VGND 50
-tthird CLK VGND third VGND z0=50 td=900p
+othird CLK VGND third VGND line_900
 rthird third VGND 50
 
 * the first pulse is let through from 10 ns and the second from 20 ns, in low
@@ -22,6 +24,9 @@ bmain main VGND v = time < 10n ? 0 : min(v(VPWR) - v(CLK), v(first))
 bextra extra VGND v = time < 20n ? 0 : min(v(VPWR) - v(second), v(third))
 bwp WP VGND v = min(v(EN), max(v(main), v(extra)))
 bwpb WPB VGND v = v(VPWR) - v(WP)
+.model line_300 ltra r=0 g=0 l=15n c=6p len=1
+.model line_600 ltra r=0 g=0 l=30n c=12p len=1
+.model line_900 ltra r=0 g=0 l=45n c=18p len=1
 .ends inlat__pgen_1
 
 * the state slews by half VDD in one least write pulse (200 ps for a 1, 200 ps

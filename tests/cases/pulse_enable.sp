@@ -8,12 +8,15 @@
 * after CLK falls. Every pulse is 300 ps wide, and the margin is 1.5.
 
 * the gated clock and a matched line that gives it 300 ps late
+* lossless ltra lines stand in for t lines, because the t element of
+* ngspice 45 reads freed memory on the bench's second transient run
 .subckt inlat__pgen_1 CLK EN VGND VPWR WP WPB
 bgated gated VGND v = min(v(EN), v(VPWR) - v(CLK))
-tdelay gated VGND late VGND z0=50 td=300p
+odelay gated VGND late VGND line_300
 rlate late VGND 50
 bwp WP VGND v = min(v(gated), v(VPWR) - v(late))
 bwpb WPB VGND v = v(VPWR) - v(WP)
+.model line_300 ltra r=0 g=0 l=15n c=6p len=1
 .ends inlat__pgen_1
 
 * the state slews by half VDD in one least write pulse (200 ps for a 1, 200 ps

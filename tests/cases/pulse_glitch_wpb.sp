@@ -7,13 +7,16 @@
 * other figures are those of a single pulse.
 
 * a matched line gives CLK 300 ps late
+* lossless ltra lines stand in for t lines, because the t element of
+* ngspice 45 reads freed memory on the bench's second transient run
 .subckt inlat__pgen_1 CLK EN VGND VPWR WP WPB
-tdelay CLK VGND late VGND z0=50 td=300p
+odelay CLK VGND late VGND line_300
 rlate late VGND 50
 bpulse pulse VGND v = min(min(v(VPWR) - v(CLK), v(late)), v(EN))
 bglitch glitch VGND v = min(min(v(VPWR) - v(CLK), v(late)), v(VPWR) - v(EN))
 bwp WP VGND v = max(v(pulse), 0.09 * v(glitch))
 bwpb WPB VGND v = v(VPWR) - max(v(pulse), 0.11 * v(glitch))
+.model line_300 ltra r=0 g=0 l=15n c=6p len=1
 .ends inlat__pgen_1
 
 * the state slews by half VDD in one least write pulse (200 ps for a 1, 200 ps

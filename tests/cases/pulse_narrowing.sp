@@ -7,12 +7,14 @@
 * pulse. The hold window comes after 20 ns and has one pulse.
 
 * matched lines give CLK 350, 300 and 250 ps late
+* lossless ltra lines stand in for t lines, because the t element of
+* ngspice 45 reads freed memory on the bench's second transient run
 .subckt inlat__pgen_1 CLK EN VGND VPWR WP WPB
-twide CLK VGND wide VGND z0=50 td=350p
+owide CLK VGND wide VGND line_350
 rwide wide VGND 50
-tmiddle CLK VGND middle VGND z0=50 td=300p
+omiddle CLK VGND middle VGND line_300
 rmiddle middle VGND 50
-tnarrow CLK VGND narrow VGND z0=50 td=250p
+onarrow CLK VGND narrow VGND line_250
 rnarrow narrow VGND 50
 
 * the copy is switched at 10 and 20 ns, in the low phases where every copy is
@@ -20,6 +22,9 @@ rnarrow narrow VGND 50
 blate late VGND v = time < 10n ? v(wide) : (time < 20n ? v(middle) : v(narrow))
 bwp WP VGND v = min(min(v(VPWR) - v(CLK), v(late)), v(EN))
 bwpb WPB VGND v = v(VPWR) - v(WP)
+.model line_250 ltra r=0 g=0 l=12.5n c=5p len=1
+.model line_300 ltra r=0 g=0 l=15n c=6p len=1
+.model line_350 ltra r=0 g=0 l=17.5n c=7p len=1
 .ends inlat__pgen_1
 
 * the state slews by half VDD in one least write pulse (200 ps for a 1, 200 ps

@@ -9,8 +9,10 @@
 * pulse, and EN rising 50 ps after CLK falls gives one in the hold window.
 
 * a matched line gives CLK 300 ps late
+* lossless ltra lines stand in for t lines, because the t element of
+* ngspice 45 reads freed memory on the bench's second transient run
 .subckt inlat__pgen_1 CLK EN VGND VPWR WP WPB
-tdelay CLK VGND late VGND z0=50 td=300p
+odelay CLK VGND late VGND line_300
 rlate late VGND 50
 
 * ngspice places no time point on the corners of a delay line's output, and
@@ -20,6 +22,7 @@ vmark mark VGND pwl(0 0 7.3n 0 17.3n 0 27.3n 0)
 
 bwp WP VGND v = 0.51 * min(min(v(VPWR) - v(CLK), v(late)), v(EN))
 bwpb WPB VGND v = v(VPWR) - v(WP)
+.model line_300 ltra r=0 g=0 l=15n c=6p len=1
 .ends inlat__pgen_1
 
 * the state slews by half VDD in one least write pulse (200 ps for a 1, 200 ps

@@ -5,11 +5,14 @@
 
 * a matched line gives CLK 300 ps late, and WP is high from the falling CLK
 * edge to the late copy's falling edge while EN is high
+* lossless ltra lines stand in for t lines, because the t element of
+* ngspice 45 reads freed memory on the bench's second transient run
 .subckt inlat__pgen_1 CLK EN VGND VPWR WP WPB
-tdelay CLK VGND late VGND z0=50 td=300p
+odelay CLK VGND late VGND line_300
 rlate late VGND 50
 bwp WP VGND v = min(min(v(VPWR) - v(CLK), v(late)), v(EN))
 bwpb WPB VGND v = v(VPWR) - v(WP)
+.model line_300 ltra r=0 g=0 l=15n c=6p len=1
 .ends inlat__pgen_1
 
 * the state slews by half VDD in one least write pulse (301 ps for a 1, 301 ps
