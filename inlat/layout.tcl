@@ -272,3 +272,96 @@ proc inlat::layout::group {left widths items} {
     dict set places p_top [format %.3f $p_high]
     return $places
 }
+
+# contact heights of the word-row leaves, whose pfets sit at the top of the
+# p band so that the gap holds three li1 lanes on pin rows 2 to 4; a signal
+# contact's li1 stays one li1 space clear of the rail and of the lanes
+proc inlat::layout::rows {} {
+    lassign [inlat::template::band n] n_low
+    lassign [inlat::template::band p] p_band_low p_band_high
+    namespace upvar ::inlat::template least_width width
+    set n_high [expr {$n_low + $width}]
+    set p_low [expr {$p_band_high - $width}]
+    return [dict create n_low $n_low n_high [format %.3f $n_high] \
+        p_low [format %.3f $p_low] p_high $p_band_high \
+        n_contact 0.42 p_contact 1.96 low_pad 0.93 high_pad 1.405]
+}
+
+# gate columns, diffusion and contacts from a stick list, left to right;
+# a slot is {slot name n p ?width?} with the net contacted in each row ("" for
+# a node between two gates), and a gate is {gate name n p}, one poly column
+# when both rows carry the same net and two parts otherwise
+proc inlat::layout::columns {left items} {
+    namespace upvar ::inlat::template length length
+    set rows [rows]
+    dict with rows {}
+    if {[lindex $items 0 0] ne "slot" || [lindex $items end 0] ne "slot"} {
+        error "a column list starts and ends with a slot"
+    }
+
+    set sequence {}
+    set count [llength $items]
+    for {set i 0} {$i < $count} {incr i} {
+        set item [lindex $items $i]
+        lassign $item kind name n p width
+        switch -- $kind {
+            gate {
+                lappend sequence [list gate $name]
+            }
+            slot {
+                set contacted [expr {$n ne "" || $p ne ""}]
+                if {$i == 0 || $i == $count - 1} {
+                    set extra [expr {$width eq "" ? 0 : $width - 0.265}]
+                    if {$extra < -1e-6} {
+                        error "end slot $name is narrower than 0.265 um"
+                    }
+                    if {$i == 0} {
+                        lappend sequence [list start $name] [list space - $extra]
+                    } else {
+                        lappend sequence [list space - $extra] [list end $name]
+                    }
+                } else {
+                    set least [expr {$contacted ? 0.28 : 0.21}]
+                    if {$width eq ""} {
+                        set width $least
+                    } elseif {$width < $least - 1e-6} {
+                        error "slot $name is narrower than $least um"
+                    }
+                    lappend sequence [list slot $name $width]
+                }
+            }
+            default {
+                error "unknown column item kind '$kind'"
+            }
+        }
+    }
+    set places [places $left $sequence]
+    set right [dict get $places right]
+    diffusion n $left $right $n_low $n_high
+    diffusion p $left $right $p_low $p_high
+
+    foreach item $items {
+        lassign $item kind name n p
+        set x [dict get $places $name]
+        set x0 [expr {$x - $length / 2.0}]
+        set x1 [expr {$x + $length / 2.0}]
+        if {$kind eq "gate"} {
+            if {$n eq $p} {
+                paint poly $x0 [expr {$n_low - 0.13}] $x1 [expr {$p_high + 0.13}]
+            } else {
+                paint poly $x0 [expr {$n_low - 0.13}] $x1 [expr {$n_high + 0.13}]
+                paint poly $x0 [expr {$p_low - 0.13}] $x1 [expr {$p_high + 0.13}]
+            }
+            continue
+        }
+        if {$n ne ""} {
+            contact ndiffc $x $n_contact
+            paint locali [expr {$x - 0.085}] [expr {$n_contact - 0.165}] [expr {$x + 0.085}] [expr {$n_contact + 0.165}]
+        }
+        if {$p ne ""} {
+            contact pdiffc $x $p_contact
+            paint locali [expr {$x - 0.085}] [expr {$p_contact - 0.165}] [expr {$x + 0.085}] [expr {$p_contact + 0.165}]
+        }
+    }
+    return [dict merge $rows $places]
+}

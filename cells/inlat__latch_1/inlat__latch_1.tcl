@@ -1,114 +1,67 @@
 source [file join [file dirname [info script]] .. .. inlat setup.tcl]
 
-inlat::layout::frame inlat__latch_1 9
+inlat::layout::frame inlat__latch_1 7
 
-# p row: VPWR |D| input_up |WPB| xb |WP| hold_up |Q| VPWR |xb| Q
-# n row: VGND |Q| hold_down |WPB| xb |WP| input_down |D| VGND |xb| Q
-# the clocked pair shares columns, so D and Q each change rows between
-# the first and fourth gate; met1 carries them over the xb contact
-lassign [inlat::template::band n] n_low n_top
-lassign [inlat::template::band p] p_low p_top
-set n_high [expr {$n_low + 0.42}]
-set p_high [expr {$p_low + 0.42}]
-inlat::layout::diffusion n 0.135 3.815 $n_low $n_high
-inlat::layout::diffusion p 0.135 3.815 $p_low $p_high
-set n_contact [expr {($n_low + $n_high) / 2.0}]
-set p_contact [expr {($p_low + $p_high) / 2.0}]
-set gate_bottom [expr {$n_low - 0.13}]
-set gate_top [expr {$p_high + 0.13}]
-set split_bottom [expr {$p_low - 0.13}]
-
-# diffusion contacts
-foreach x {0.26 1.715 2.79 3.69} {
-    cut ndiffc $x $n_contact
-    cut pdiffc $x $p_contact
-    shape locali [expr {$x - 0.085}] 0.28 [expr {$x + 0.085}] 0.61
-    shape locali [expr {$x - 0.085}] 1.325 [expr {$x + 0.085}] 1.655
-}
+# p row: D |WPB| Q |inverse| keep_up |inverse| VPWR |Q| inverse
+# n row: D |WP| Q |WPB| keep_down |inverse| VGND |Q| inverse
+set at [inlat::layout::columns 0.225 {
+    {slot d D D 0.39}
+    {gate write WP WPB}
+    {slot q Q Q 0.66}
+    {gate hold WPB inverse}
+    {slot keep "" "" 0.36}
+    {gate keep inverse inverse}
+    {slot supply VGND VPWR}
+    {gate store Q Q}
+    {slot inverse inverse inverse 0.39}
+}]
+dict with at {}
 
 # supplies
-foreach x {0.26 2.79} {
-    shape locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] 0.61
-    shape locali [expr {$x - 0.085}] 1.325 [expr {$x + 0.085}] 2.38
+shape locali [expr {$supply - 0.085}] 0 [expr {$supply + 0.085}] 0.585
+shape locali [expr {$supply - 0.085}] 1.795 [expr {$supply + 0.085}] 2.38
+
+# D, Q and inverse join their rows in one li1 column each
+foreach x [list $d $q $inverse] {
+    shape locali [expr {$x - 0.085}] 0.255 [expr {$x + 0.085}] 2.125
 }
 
-# first column: D above, Q below
-shape poly 0.40 $split_bottom 0.55 1.855
-shape poly 0.40 1.855 0.815 2.185
-cut pc 0.68 2.02
-shape locali 0.515 1.935 0.845 2.105
-shape poly 0.40 $gate_bottom 0.55 0.93
-shape poly 0.40 0.78 1.03 0.93
-shape poly 0.76 0.78 1.03 1.11
-cut pc 0.895 0.945
-shape locali 0.81 0.78 0.98 1.11
+# WP: the write gate's n part, contacted below its p part
+shape poly [expr {$write - 0.165}] 0.785 [expr {$write + 0.165}] 1.065
+cut pc $write $low_pad
+shape locali [expr {$write - 0.085}] 0.765 [expr {$write + 0.085}] 1.095
 
-# shared WPB and WP columns
-shape poly 1.425 $gate_bottom 1.575 $gate_top
-shape poly 1.24 0.78 1.51 1.11
-cut pc 1.375 0.945
-shape locali 1.29 0.78 1.46 1.11
-shape poly 1.855 $gate_bottom 2.005 $gate_top
-shape poly 1.92 0.78 2.19 1.11
-cut pc 2.055 0.945
-shape locali 1.97 0.78 2.14 1.11
+# WPB: the write gate's p part steps down under the Q column to the hold
+# gate's n part, clear of both gates' other parts
+set step [expr {$write + 0.375}]
+shape poly [expr {$write - 0.075}] 1.275 [expr {$write + 0.075}] 1.595
+shape poly [expr {$write - 0.075}] 1.275 [expr {$step + 0.15}] 1.425
+shape poly $step 0.995 [expr {$step + 0.15}] 1.425
+shape poly $step 0.995 [expr {$hold + 0.075}] 1.145
+shape poly [expr {$hold - 0.075}] 0.785 [expr {$hold + 0.075}] 1.145
+shape poly [expr {$hold - 0.165}] 0.795 [expr {$hold + 0.165}] 1.065
+cut pc $hold $low_pad
+shape locali [expr {$hold - 0.085}] 0.765 [expr {$hold + 0.085}] 1.275
+shape locali [expr {$hold - 0.085}] 1.105 [expr {$hold + 0.195}] 1.275
 
-# fourth column: Q above, D below
-shape poly 2.50 $split_bottom 2.65 1.855
-shape poly 2.235 1.855 2.65 2.185
-cut pc 2.37 2.02
-shape locali 2.205 1.935 2.535 2.105
-shape locali 2.285 1.765 2.455 2.105
-shape poly 2.50 $gate_bottom 2.65 0.93
-shape poly 2.50 0.78 3.13 0.93
-shape poly 2.86 0.78 3.13 1.11
-cut pc 2.995 0.945
-shape locali 2.91 0.78 3.08 1.11
+# inverse: the hold gate's p part strapped to the keep gate above the lanes,
+# and the drains reach the keep gate along row 2
+shape poly [expr {$hold - 0.075}] 1.445 [expr {$hold + 0.075}] 1.595
+shape poly [expr {$hold - 0.075}] 1.445 [expr {$keep + 0.075}] 1.595
+shape poly [expr {$keep - 0.135}] 0.765 [expr {$keep + 0.135}] 1.095
+cut pc $keep $low_pad
+shape locali [expr {$keep - 0.085}] 0.765 [expr {$keep + 0.085}] 1.095
+shape locali [expr {$keep - 0.085}] 0.765 $inverse 0.935
 
-# output inverter gate
-shape poly 3.40 $gate_bottom 3.55 $gate_top
-shape poly 3.34 0.78 3.61 1.11
-cut pc 3.475 0.945
-shape locali 3.39 0.78 3.56 1.11
+# Q: the column reaches the store gate along row 4
+shape poly [expr {$store - 0.135}] 1.24 [expr {$store + 0.135}] 1.57
+cut pc $store $high_pad
+shape locali [expr {$store - 0.085}] 1.24 [expr {$store + 0.085}] 1.615
+shape locali $q 1.445 $store 1.615
 
-# xb: drains joined in li1, gate reached in met1 along the n row
-shape locali 1.63 0.28 1.80 1.655
-cut mcon 1.715 0.50
-cut mcon 3.475 0.945
-shape metal1 1.57 0.385 1.86 0.615
-shape metal1 1.60 0.43 3.545 0.57
-shape metal1 3.405 0.43 3.545 1.06
-shape metal1 3.33 0.83 3.62 1.06
-
-# Q: drains joined in li1, both gates reached in met1
-shape locali 3.73 0.28 3.90 1.935
-cut mcon 3.815 1.85
-cut mcon 2.37 1.85
-cut mcon 0.895 0.945
-shape metal1 3.67 1.735 3.96 1.965
-shape metal1 2.225 1.735 2.515 1.965
-shape metal1 0.30 1.78 3.96 1.92
-shape metal1 0.30 0.875 0.44 1.92
-shape metal1 0.30 0.875 1.04 1.015
-shape metal1 0.75 0.83 1.04 1.06
-
-# D: leg down beside the first gate, then met1 to the fourth gate
-shape locali 0.675 1.405 0.845 2.105
-cut mcon 0.76 1.49
-cut mcon 2.995 0.945
-shape metal1 0.615 1.375 0.905 1.605
-shape metal1 0.615 1.42 2.52 1.56
-shape metal1 2.38 0.875 2.52 1.56
-shape metal1 2.38 0.875 3.14 1.015
-shape metal1 2.85 0.83 3.14 1.06
-
-# pins
-shape locali 1.065 0.425 1.46 0.595
-shape locali 1.29 0.425 1.46 1.11
-shape locali 1.97 0.78 2.155 1.275
-inlat::layout::pin D 1 5
-inlat::layout::pin WPB 2 1
-inlat::layout::pin WP 4 3
-inlat::layout::pin Q 8 3 output
+inlat::layout::pin D 0 1
+inlat::layout::pin WP 1 2
+inlat::layout::pin WPB 3 3
+inlat::layout::pin Q 2 5 output
 
 inlat::layout::finish

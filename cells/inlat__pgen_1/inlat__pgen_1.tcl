@@ -118,13 +118,13 @@ inlat::layout::pin EN $enable_column 5
 set wp [dict get $third wp]
 gate_pad $wp [dict get $third buffer_a] 0.96 [dict get $third buffer_b]
 
-# output pins on row 2, each on its strap
+# output pins on their word-wire tracks, rows 2 and 3, each on its strap
 set wp_column [expr {int(round(($wp + 0.10 - 0.23) / 0.46))}]
 shape locali [expr {$wp - 0.085}] 0.765 [expr {0.23 + 0.46 * $wp_column + 0.085}] 0.935
 inlat::layout::pin WP $wp_column 2 output
 set wpb [dict get $third wpb]
 set wpb_column [expr {int(round(($wpb + 0.04 - 0.23) / 0.46))}]
-shape locali [expr {$wpb - 0.085}] 0.765 [expr {0.23 + 0.46 * $wpb_column + 0.085}] 0.935
-inlat::layout::pin WPB $wpb_column 2 output
+shape locali [expr {$wpb - 0.085}] 1.105 [expr {0.23 + 0.46 * $wpb_column + 0.085}] 1.275
+inlat::layout::pin WPB $wpb_column 3 output
 
 inlat::layout::finish
