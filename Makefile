@@ -3,14 +3,17 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE := $(wildcard inlat/*.tcl)
 
+MACROS := inlat_rf8x8_word
 SPICE := $(CELLS:%=build/spice/%.spice)
 MAG := $(CELLS:%=build/mag/%.mag)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all test tests signoff clean
+.PHONY: all macro test tests signoff clean
 .DELETE_ON_ERROR:
 
-all: $(SPICE) $(MAG) $(LEF)
+all: $(SPICE) $(MAG) $(LEF) macro
+
+macro: $(MACROS:%=build/mag/%.mag)
 
 define cell_rules
 build/spice/$(1).spice: cells/$(1)/$(1).sch cells/$(1)/$(1).sym mk/netlist.sh
@@ -24,6 +27,18 @@ build/mag/$(1).mag build/lef/$(1).lef &: cells/$(1)/$(1).tcl build/spice/$(1).sp
 endef
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
 
+define macro_rules
+build/spice/$(1).spice: macro/$(1).sch $(foreach c,$(CELLS),cells/$(c)/$(c).sch cells/$(c)/$(c).sym) mk/netlist.sh
+	mk/netlist.sh $(1) build/spice macro/$(1).sch
+
+build/mag/$(1).mag: macro/$(1).tcl macro/$(1).floorplan build/spice/$(1).spice $(MAG) $(PACKAGE)
+	mkdir -p build/log && rm -f build/mag/$(1).mag
+	$(MAGIC) $$< </dev/null >build/log/$(1).magic 2>&1
+	@if grep -q "^Error\|^Usage" build/log/$(1).magic || [ ! -f build/mag/$(1).mag ]; then \
+	  tail -20 build/log/$(1).magic; rm -f build/mag/$(1).mag; exit 1; fi
+endef
+$(foreach macro,$(MACROS),$(eval $(call macro_rules,$(macro))))
+
 test: tests signoff
 
 tests: all
@@ -31,6 +46,7 @@ tests: all
 
 signoff: all
 	signoff run signoff/inlat_cells.toml
+	signoff run signoff/inlat_rf8x8.toml
 
 clean:
 	rm -rf build

@@ -1,14 +1,14 @@
 #!/usr/bin/env bash
 set -euo pipefail
 
-if [ $# -ne 2 ]; then
-  echo "usage: $0 CELL OUTDIR" >&2
+if [ $# -lt 2 ] || [ $# -gt 3 ]; then
+  echo "usage: $0 CELL OUTDIR [SCHEMATIC]" >&2
   exit 2
 fi
 
 cell=$1
 root=$(cd "$(dirname "$0")/.." && pwd)
-schematic=$root/cells/$cell/$cell.sch
+schematic=${3:-$root/cells/$cell/$cell.sch}
 export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 export PDK=${PDK:-sky130A}
 rcfile=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
@@ -29,7 +29,7 @@ mkdir -p "$HOME/.xschem"
 
 xschem -n -s -q -x \
   --rcfile "$rcfile" \
-  --tcl 'set undo_type memory; set top_is_subckt 1' \
+  --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$root/cells" \
   -o "$outdir" -N "$cell.spice" \
   "$schematic"
 

@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {written by mk/latch_schematic.py} -240 -560 0 0 0.3 0.3 {}
 T {write gate} -40 -480 0 0 0.3 0.3 {}
 T {keeper, pull-up always on, pull-down clocked} 260 -480 0 0 0.3 0.3 {}
 T {storage inverter} 860 -480 0 0 0.3 0.3 {}

@@ -1,0 +1,35 @@
+# writes macro/inlat_rf8x8_word.sch from the leaf symbols, in lab_pin style
+bits = 8
+lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+         "T {written by mk/word_schematic.py} -400 -900 0 0 0.3 0.3 {}"]
+pins = [("ipin", "CLK"), ("ipin", "EN"), ("ipin", "SELB")]
+pins += [("ipin", f"D{i}") for i in range(bits)]
+pins += [("opin", f"Z{i}") for i in range(bits)]
+pins += [("iopin", "VPWR"), ("iopin", "VGND")]
+for n, (kind, name) in enumerate(pins):
+    flip = " 0 1" if kind == "iopin" else " 0 0"
+    lines.append(f"C {{devices/{kind}.sym}} -400 {-800 + 40 * n}{flip} {{name=p{n + 1} lab={name}}}")
+label = 0
+def sym(path, x, y, name, ports):
+    global label
+    lines.append(f"C {{{path}}} {x} {y} 0 0 {{name={name}}}")
+    for px, py, net in ports:
+        label += 1
+        flip = 0 if px <= 0 else 1
+        lines.append(f"C {{devices/lab_pin.sym}} {x + px} {y + py} 0 {flip} {{name=l{label} lab={net}}}")
+def tap(x, name):
+    sym("inlat__tap_1/inlat__tap_1.sym", x, 0, name, [(0, -50, "VPWR"), (0, 50, "VGND")])
+tap(0, "xtap0")
+sym("inlat__pgen_1/inlat__pgen_1.sym", 300, 0, "xpulse",
+    [(-80, -10, "CLK"), (-80, 10, "EN"), (0, -60, "VPWR"), (0, 60, "VGND"), (80, -10, "WP"), (80, 10, "WPB")])
+x = 600
+for i in range(bits):
+    if i in (3, 7):
+        tap(x, f"xtap{1 if i == 3 else 2}")
+        x += 200
+    sym("inlat__latch_1/inlat__latch_1.sym", x, 0, f"xlatch{i}",
+        [(-80, -20, f"D{i}"), (-80, 0, "WP"), (-80, 20, "WPB"), (0, -70, "VPWR"), (0, 70, "VGND"), (80, 0, f"Q{i}")])
+    sym("inlat__rdrv_1/inlat__rdrv_1.sym", x + 300, 0, f"xread{i}",
+        [(-80, -10, f"Q{i}"), (-80, 10, "SELB"), (0, -60, "VPWR"), (0, 60, "VGND"), (80, 0, f"Z{i}")])
+    x += 600
+print("\n".join(lines))
