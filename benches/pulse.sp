@@ -3,9 +3,11 @@ inlat__pgen_1 write pulse on the word line of one core row
 * clock: 10 ns period, first rising edge at 2 ns
 .param period=10n edge=60p first=2n
 
-* word wire of one row, per bit pitch (see the reference manual, Benches)
-.param rbit=5.87 cgbit=1.03f ccbit=0.64f
-.param rlead=3.29 cglead=0.54f cclead=0.36f
+* word wires of one row, per bit pitch (see the reference manual, Benches);
+* the resistances are the extracted row's, which include the contacts and
+* poly inside the leaves, and the capacitances are the row plan's
+.param rbit_wp=4.95 rlead_wp=449.6 rbit_wpb=4.95 rlead_wpb=781.2
+.param cgbit=0.90f ccbit=0.55f cglead=0.34f cclead=0.23f
 
 * least write pulse search
 .param ramp=20p preset=0.5n probe=3n settle=7.4n widest=2n search_end=7.5n search_step=10p
@@ -50,25 +52,25 @@ vdata data 0 pulse(0 {vdd} {first+1n} {edge} {edge} {period-edge} {2*period})
 xgen clk en 0 vpwr wp0 wpb0 inlat__pgen_1
 
 * word line: lead to the first bit, then one section a bit
-rp1 wp0 wp1 {rlead}
-rn1 wpb0 wpb1 {rlead}
+rp1 wp0 wp1 {rlead_wp}
+rn1 wpb0 wpb1 {rlead_wpb}
 cp1 wp1 0 {cglead}
 cn1 wpb1 0 {cglead}
 cc1 wp1 wpb1 {cclead}
-rp2 wp1 wp2 {rbit}
-rn2 wpb1 wpb2 {rbit}
-rp3 wp2 wp3 {rbit}
-rn3 wpb2 wpb3 {rbit}
-rp4 wp3 wp4 {rbit}
-rn4 wpb3 wpb4 {rbit}
-rp5 wp4 wp5 {rbit}
-rn5 wpb4 wpb5 {rbit}
-rp6 wp5 wp6 {rbit}
-rn6 wpb5 wpb6 {rbit}
-rp7 wp6 wp7 {rbit}
-rn7 wpb6 wpb7 {rbit}
-rp8 wp7 wp8 {rbit}
-rn8 wpb7 wpb8 {rbit}
+rp2 wp1 wp2 {rbit_wp}
+rn2 wpb1 wpb2 {rbit_wpb}
+rp3 wp2 wp3 {rbit_wp}
+rn3 wpb2 wpb3 {rbit_wpb}
+rp4 wp3 wp4 {rbit_wp}
+rn4 wpb3 wpb4 {rbit_wpb}
+rp5 wp4 wp5 {rbit_wp}
+rn5 wpb4 wpb5 {rbit_wpb}
+rp6 wp5 wp6 {rbit_wp}
+rn6 wpb5 wpb6 {rbit_wpb}
+rp7 wp6 wp7 {rbit_wp}
+rn7 wpb6 wpb7 {rbit_wpb}
+rp8 wp7 wp8 {rbit_wp}
+rn8 wpb7 wpb8 {rbit_wpb}
 
 * eight bits, each a latch with its read driver switched off
 xbit1 data wp1 wpb1 0 vpwr q1 row_bit

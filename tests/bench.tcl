@@ -21,13 +21,22 @@ proc fresh_folder {} {
 }
 
 # the case's cells ahead of benches/NAME.sp, as sign-off composes the deck,
-# run in a fresh folder; gives the folder, the log and its error lines
-proc run_deck {name case} {
+# run in a fresh folder; gives the folder, the log and its error lines.
+# lines in overrides go ahead of the bench's control block, where a later
+# .param replaces the bench's own
+proc run_deck {name case {overrides ""}} {
     global root cases
     set folder [fresh_folder]
-    set bench_lines [split [read_text [file join $root benches $name.sp]] \n]
+    set bench_lines [lrange [split [read_text [file join $root benches $name.sp]] \n] 1 end]
+    if {$overrides ne ""} {
+        set at [lsearch -regexp $bench_lines {^\.control}]
+        if {$at < 0} {
+            error "benches/$name.sp has no control block"
+        }
+        set bench_lines [linsert $bench_lines $at {*}[split $overrides \n]]
+    }
     set deck "$name bench on the stand-in cells of $case\n.param vdd=1.8\n.temp 25\n"
-    append deck [read_text [file join $cases $case]] \n [join [lrange $bench_lines 1 end] \n]
+    append deck [read_text [file join $cases $case]] \n [join $bench_lines \n]
     write_text [file join $folder deck.sp] $deck
     write_text [file join $folder .spiceinit] "set num_threads=1\nset ngbehavior=hsa\n"
 

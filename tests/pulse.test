@@ -26,8 +26,13 @@ proc figures {output} {
     return $printed
 }
 
+# the stand-in cells have no contacts or poly of their own, so the word
+# wires keep only the met1 of the row plan
+set wire ".param rlead_wp=2.05 rbit_wp=5.05 rlead_wpb=2.05 rbit_wpb=5.05"
+
 proc simulate {case} {
-    lassign [run_deck pulse $case] folder log errors
+    global wire
+    lassign [run_deck pulse $case $wire] folder log errors
     if {[llength $errors]} {
         error "ngspice failed in $folder:\n[join $errors \n]"
     }
