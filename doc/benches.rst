@@ -16,11 +16,11 @@ The write bitline of every bit changes 1 ns after each rising edge of CLK, as th
 Word wires
 ~~~~~~~~~~
 
-The row plan places a tap, the pulse generator (20 sites) and eight bits of a latch (9 sites) and a read driver (5 sites), with a tap after the second and after the sixth bit, so that no more than 56 sites lie between taps.
-WP leaves the pulse generator at its column 16, and every latch takes it at its column 4.
-The wire is 3.68 um long from the pulse generator's pin to the first latch's pin and 46.0 um from the first latch to the eighth, which is seven bit pitches of 6.44 um and two taps of 0.46 um, an average of 6.57 um a bit.
+The word row (inlat_rf8x8_word, see Word row) places a tap, the pulse generator (20 sites) and eight bits of a latch (7 sites) and a read driver (5 sites), with a tap after the third and after the seventh bit.
+WP leaves the pulse generator at its column 16 and WPB at its column 18, and every latch takes them at its columns 1 and 3, so both wires are 2.30 um long from the pulse generator's pin to the first latch's pin.
+From the first latch to the eighth they are 39.56 um long, seven bit pitches of 5.52 um and two taps of 0.46 um, an average of 5.65 um a bit.
 
-The word wires are taken at the least met1 width, 0.14 um, on tracks 0.34 um apart, with WP and WPB on adjacent tracks.
+The row plan takes the word wires at the least met1 width, 0.14 um, on tracks 0.34 um apart, with WP and WPB on adjacent tracks.
 The sheet resistance of met1 is 0.125 ohm a square, so a wire has 0.893 ohm/um.
 The capacitances are those of a Magic extraction with the kit's rules of five such tracks over li1 (``tests/cases/word_wire.tcl``, checked by ``tests/wire.test``): 0.0978 fF/um to each neighbouring track and 0.0484 fF/um to the li1 below.
 The coupling between WP and WPB is kept as a capacitor between the two wires, so that their opposite swings are simulated.
@@ -36,18 +36,54 @@ The two met2 bitlines that cross the word wires in each bit add about 0.035 fF a
      - To ground (fF)
      - WP to WPB (fF)
    * - pulse generator to the first latch
-     - 3.68
-     - 3.29
-     - 0.54
-     - 0.36
+     - 2.30
+     - 2.05
+     - 0.34
+     - 0.23
    * - each bit
-     - 6.57
-     - 5.87
-     - 1.03
-     - 0.64
+     - 5.65
+     - 5.05
+     - 0.90
+     - 0.55
 
-The ground capacitance of a bit is (0.0978 + 0.0484) fF/um times 6.57 um plus 0.07 fF.
-The deck places a bit's capacitance at its latch, one section for each of the eight bits, so the last section stands for the wire over the last bit.
+The ground capacitance of a bit is (0.0978 + 0.0484) fF/um times 5.65 um plus 0.07 fF.
+The deck places a bit's capacitance at its latch, one section for each of the eight bits, so the last section stands for the wire over the last bit, and the far latch lies 2.05 + 7 x 5.05 = 37.4 ohm from the pulse generator.
+
+The plan was compared with the extracted word row.
+``benches/word_wire.tcl`` reads the netlist that ``signoff run signoff/inlat_rf8x8.toml`` extracts from the row with resistance (``parasitics = "rc"``), takes each net's capacitance less the capacitance that the extracted pulse generator and eight extracted latches hold on it by themselves, and solves the row's resistor network from the pulse generator's drains to the write gate of a latch.
+Its tests are in ``tests/word_wire.test``.
+The figures below are from the run of ``signoff run signoff/inlat_rf8x8.toml`` at the commit that added this comparison, with the leaf netlists of ``signoff run signoff/inlat_cells.toml`` at the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Row plan
+     - Extracted WP
+     - Extracted WPB
+   * - wire capacitance, WP to WPB (fF)
+     - 4.63
+     - 4.25
+     - 4.25
+   * - wire capacitance to every other net (fF)
+     - 7.54
+     - 4.46
+     - 5.82
+   * - resistance to the first latch's gate (ohm)
+     - 2.05
+     - 449.6
+     - 781.2
+   * - resistance to the far latch's gate (ohm)
+     - 37.4
+     - 484.2
+     - 815.8
+
+The plan's capacitances are larger than the extracted ones, so the bench keeps them.
+The extracted resistances are larger, because they hold the li1 of the pulse generator's drains and the contacts and poly inside each latch, which the cells' own extraction (capacitance only) leaves out.
+The bench therefore takes the extracted figures, with the resistance to the first latch as the lead (449.6 ohm for WP, 781.2 ohm for WPB) and one seventh of the rest as each bit's section (4.95 ohm for both).
+The lead then carries the current of all eight latches, where the extracted row carries only the first latch's through its own contact and poly, so the bench is the slower of the two.
+The met1 per bit, 4.95 ohm extracted against 5.05 ohm planned, agrees with the sheet-resistance calculation within 2%.
+The stand-in cells of the bench's tests have no contacts or poly of their own, so those tests set the resistances back to the plan's met1.
 
 Stimulus
 ~~~~~~~~
@@ -186,8 +222,9 @@ The bitline covers half of the rail at each of its ends.
      - 0.033
 
 The total is 2 x 1.727 + 0.455 + 0.279 + 0.033 = 4.222 fF.
-The word wires that cross the bitline are left out, because their layer is not decided yet.
-On met1 they would add about 0.035 fF a crossing, 0.56 fF for the sixteen crossings of eight rows.
+The word wires that cross the bitline are left out.
+They run on met1, and the D bitline crosses WP, WPB and SELB in each word row, which adds about 0.035 fF a crossing, 0.84 fF for the 24 crossings of eight rows, or 20% of the wire.
+The load sits on the drive-2 flop's Q, after its output inverter, away from the three dynamic nodes that the bench measures.
 
 Stimulus
 ~~~~~~~~

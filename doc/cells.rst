@@ -11,7 +11,7 @@ The leaves contain no taps, and rely on inlat__tap_1 placed in the same row.
 inlat__latch_1
 --------------
 
-inlat__latch_1 is the pulsed-latch bit of a word, built as a static C2MOS latch whose clocked stages are driven by WP and WPB.
+inlat__latch_1 is the pulsed-latch bit of a word, a static latch written through a transmission gate.
 The bit is transparent while WP is 1 and WPB is 0, and Q then follows D.
 While WP is 0 and WPB is 1 the bit holds its value statically.
 WP and WPB must always be complementary, which the sign-off configuration states as ``legal = "WP ^ WPB"``.
@@ -26,19 +26,19 @@ WP and WPB must always be complementary, which the sign-off configuration states
    * - D
      - input
      - write bitline
-     - column 1, row 5
+     - column 0, row 1
    * - WP
      - input
      - write pulse, active high
-     - column 4, row 3
+     - column 1, row 2
    * - WPB
      - input
      - complement of WP
-     - column 2, row 1
+     - column 3, row 3
    * - Q
      - output
      - stored data, equal to D while transparent
-     - column 8, row 3
+     - column 2, row 5
    * - VPWR
      - supply
      - power
@@ -48,13 +48,20 @@ WP and WPB must always be complementary, which the sign-off configuration states
      - ground
      - bottom rail
 
-The internal storage node xb is the complement of Q.
-The cell contains 10 transistors, all 0.42/0.15 um, and its internal nets are input_up, input_down, hold_up, hold_down and xb.
+Q is the storage node itself.
+A transmission gate (MN1 on WP, MP1 on WPB) joins it to D, and an inverter (MN4, MP4) makes its complement inverse.
+The keeper that holds Q from inverse has a pull-down stack clocked by WPB (MN2, MN3) and a pull-up of two pfets in series, both on inverse (MP2, MP3).
+While the bit is written, the pull-down is off, so writing a 1 meets no keeper at all.
+Writing a 0 meets only the two series pfets, which the transmission gate's nfet overcomes several times over, so the write is ratioed only in that direction and with a wide margin.
+The cell contains 8 transistors, all 0.42/0.15 um, and its internal nets are inverse, keep_up and keep_down.
 
-The cell is 9 sites wide, 4.14 um by 2.38 um, and covers 9.85 um2.
-The clocked pair (WPB and WP) is placed in two gate columns shared by the p and n rows.
-The input stage lies left of these columns in the p row and right of them in the n row, and the hold stage the other way round, so D and Q each change rows between the first and the fourth gate column.
-Inside the cell, met1 takes D and Q across the xb drain contact, and takes xb along the n row to the gate of the output inverter.
+The cell is 7 sites wide, 3.22 um by 2.38 um, and covers 7.66 um2.
+Its pfets sit at the top of the p band (y = 1.725 to 2.145 um), so that the gap between the rows holds three li1 lanes on pin rows 2 to 4 (see Row template).
+Inside it met1 is used only for the rails, because the word wires of the row pass over it.
+The write gate and the hold gate carry different signals in their n and p parts.
+WP reaches the write gate's n part through a contact below its p part, and WPB steps in poly from the write gate's p part, under the Q column, to the hold gate's n part.
+The hold gate's p part is strapped in poly to the keep gate above the lanes, so inverse needs one contact, which row 2 reaches from the inverter's drains.
+Q reaches the inverter's gate along row 4.
 
 inlat__rdrv_1
 -------------
@@ -77,7 +84,7 @@ An internal inverter makes sel, the complement of SELB, for the tri-state stack.
    * - SELB
      - input
      - read select, active low
-     - column 2, row 5
+     - column 1, row 4
    * - Z
      - tri-state output
      - read bitline
@@ -110,7 +117,9 @@ An internal inverter makes sel, the complement of SELB, for the tri-state stack.
 The cell contains 6 transistors, all 0.42/0.15 um.
 
 The cell is 5 sites wide, 2.30 um by 2.38 um, and covers 5.47 um2.
-The VPWR contact of the p row is taken up to the rail in met1, which keeps the lane above the p row free for the SELB gate contact.
+It uses the device rows of the latch bit, with its pfets at the top of the p band, and met1 only for the rails.
+The two SELB gates are strapped in poly above the row 3 lane, sel reaches the enable gate's n part along row 2, and A rises from its gate contact to row 5.
+A layout of 4 sites was tried and did not fit the SELB and sel gate contacts beside the sel drain column.
 
 inlat__pgen_1
 -------------
@@ -141,7 +150,7 @@ With EN low it gives none, whatever CLK does.
    * - WPB
      - output
      - complement of WP
-     - column 18, row 2
+     - column 18, row 3
    * - VPWR
      - supply
      - power
@@ -171,7 +180,7 @@ ckb rises from the inverter's drain to a poly lane above the p row (y = 2.04 to 
 c1 reaches the second stage through a poly contact beside the first stage's drain and poly under the dly strap, and dly runs in li1 between the rows to the NAND's first gate.
 The EN pin is a contact above the NAND's last gate.
 
-.. list-table:: Pulse bench, from ``signoff run signoff/inlat_cells.toml`` in CI
+.. list-table:: Pulse bench, from ``signoff run signoff/inlat_cells.toml`` at the commit that tiled the word row
    :header-rows: 1
 
    * - Corner
@@ -180,20 +189,22 @@ The EN pin is a contact above the NAND's last gate.
      - Margin
      - End after falling CLK (ns)
    * - tt_025C_1v80
-     - 561.2
-     - 78.1 and 158.9
-     - 3.53
-     - 1.02
+     - 575.7
+     - 65.9 and 52.9
+     - 8.73
+     - 1.01
    * - ss_100C_1v60
-     - 878.7
-     - 134.3 and 244.9
-     - 3.59
-     - 1.59
+     - 897.7
+     - 108.3 and 88.8
+     - 8.29
+     - 1.58
    * - ff_n40C_1v95
-     - 383.9
-     - 51.6 and 111.1
-     - 3.46
+     - 396.1
+     - 43.8 and 36.9
+     - 9.04
      - 0.71
+
+The latch bit of the transmission-gate design writes in less than half the time of the first C2MOS bit (245 ps at ss), so the margin is much larger than the 1.3 that the row asks for.
 
 The Verilog model gives a pulse of 0.56 ns after each falling edge of CLK with EN high, the typical width above.
 The cell has no Liberty, because its output is a pulse with no static function, and its bench stands in for the logic and arc checks of the sign-off.
@@ -380,10 +391,10 @@ The substrate tap spans y = 0.315 to 0.735 um and the well tap 1.605 to 2.025 um
 Area
 ----
 
-A bit of the register file is one latch and one read driver, 14 sites or 15.3 um2, and does not meet the aim of 10 um2 per bit.
+A bit of the register file is one latch and one read driver, 12 sites or 13.1 um2 in the word row (7 and 5 sites), against the aim of 11 sites (12.0 um2).
 The specification's stretch row bit_area, at most 6.6 um2 for the latch, is not met either.
-A run of ``signoff run signoff/inlat_cells.toml`` on the present cells prints 12.93 um2 for that row.
-The figure is the latch's bounding box (4.52 um by 2.86 um), which takes in the n-well's reach past the side edges and the met1 rails past the top and bottom edges.
+A run of ``signoff run signoff/inlat_cells.toml`` on the present cells prints 10.30 um2 for that row.
+The figure is the latch's bounding box (3.60 um by 2.86 um), which takes in the n-well's reach past the side edges and the met1 rails past the top and bottom edges.
 For comparison, sky130_fd_sc_hd__dlxtp_1 covers 15.01 um2.
 
 inlat__dfxtp_1 covers 15.33 um2 in the row, against the specification's stretch aim of 12 um2 (row flop_area) and 20.02 um2 for sky130_fd_sc_hd__dfxtp_1.

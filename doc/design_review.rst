@@ -59,7 +59,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - The delay chain is 2.13 times slower at ss than at ff, so a 3.9 ns pulse that meets a bound at ff lasts about 8.3 ns at ss and overlaps the next rising edge.
      - serious
      - The end of the write pulse at the far latch, measured from the falling CLK edge, is bounded at 4.0 ns for a 10 ns period at every corner.
-     - Row pulse_end of the pulse bench, 1.02 ns at tt, 1.59 ns at ss and 0.71 ns at ff, and row pulse_margin, 3.53, 3.59 and 3.46, in the CI run of ``signoff run``. Fault short_delay_chain leaves a 160 ps pulse at ss against a least write pulse of 245 ps and fails pulse_margin.
+     - Row pulse_end of the pulse bench, 1.01 ns at tt, 1.58 ns at ss and 0.71 ns at ff, and row pulse_margin, 8.73, 8.29 and 9.04, in ``signoff run signoff/inlat_cells.toml`` at the commit that tiled the word row. Fault short_delay_chain (three and two devices in series) leaves a 96.5 ps pulse at ss against the latch's least write pulse of 108.3 ps and fails pulse_margin.
    * - R10, CI time
      - A 1,504-transistor proxy takes 7.3 s per 10 ns cycle, so a 288-cycle pattern bench runs about 35 min per corner, past the 30 min bench limit.
      - serious
@@ -84,7 +84,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - Two 0.23 um pads one track (0.34 um) apart leave 0.11 um, under the 0.14 um minimum spacing.
      - minor
      - The tiler staggers such pads by at least 0.43 um.
-     - Not built yet (tiler, with DRC of the macro)
+     - ``inlat::tiler::finish`` refuses pads on adjacent tracks whose edges are less than 0.14 um apart (cases in tests/tiler.test, both orders), and the word row inlat_rf8x8_word passes drc in ``signoff run signoff/inlat_rf8x8.toml``.
    * - M5, no duty-cycle margin
      - A 45/55 clock at the minimum frequency has a phase longer than the one tested.
      - minor
@@ -113,8 +113,8 @@ The table keeps each failing case with its severity, its fix and the test or run
    * - D1, leaf met1 across the word-wire tracks
      - The latch bit carries D, Q and its storage node xb over the clocked gate columns in met1, at four heights along most of its 4.14 um width, so a met1 word wire on any of the five tracks between the rails would short to it above every bit.
      - serious
-     - Not fixed yet. The word wires either move to a layer above the met2 bitlines, reaching each pin through a via stack, or the latch is redrawn with its crossings in li1 and poly only. The choice is made with the tiler. The pulse generator is already drawn with met1 on its rails only.
-     - Not built yet (tiler and core, pending row plan:macro:core:word_wires)
+     - The latch is redrawn as a transmission-gate latch with a clocked keeper in 7 sites, and the read driver in 5, with met1 only on their rails and their crossings in li1 and poly. The word wires stay on met1, on the tracks that Row template, Word-row tracks, gives.
+     - The word row inlat_rf8x8_word, tiled with WP, WPB and SELB on met1 over eight bits, passes drc, lvs and pex in ``signoff run signoff/inlat_rf8x8.toml``, and the redrawn leaves pass every drawn check of ``signoff run signoff/inlat_cells.toml``.
    * - A1, first routed block cannot be built from the central cells
      - The flow's stock stages call tie mapping, buffering, clock-tree synthesis and hold repair, which the central cells cannot serve, and gaps of one to three sites leave the n-wells closer than 1.27 um.
      - serious

@@ -47,13 +47,64 @@ The numbers below are those held in the namespace ``inlat::template`` of the Tcl
    * - Marker
      - No 81/4 (areaid.sc) layer in any leaf, so the full rule set applies.
 
+Word-row tracks
+---------------
+
+In a word row the five tracks between the rails carry met1 wires of the row, drawn by the tiler over the leaves, so no leaf of the row has met1 off its rails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 80
+
+   * - Row
+     - y (um)
+     - Use
+   * - 5
+     - 1.87
+     - Q of each latch to A of its read driver, one met1 stub a bit. EN enters here from the left edge to the pulse generator.
+   * - 4
+     - 1.53
+     - SELB, from the left edge over the tap and the pulse generator to every read driver.
+   * - 3
+     - 1.19
+     - WPB, from the pulse generator to every latch.
+   * - 2
+     - 0.85
+     - WP, from the pulse generator to every latch. CLK enters here from the left edge to the pulse generator, short of WP's start.
+   * - 1
+     - 0.51
+     - The via1 pads of the bitlines, at the D pin of each latch and the Z pin of each read driver.
+
+A word wire passes over its pin and drops to it with an mcon and a met1 pad of 0.29 by 0.23 um.
+D and Z reach met2 with a via1 on a landing pad of 0.32 by 0.26 um, whose 0.26 um side is vertical so that it clears the WP wire on row 2 by 0.14 um, and the bitline runs up on met2 to the row's top edge.
+Q and A are joined on row 5, clear of the SELB wire below by 0.155 um at their pads.
+Pads on adjacent tracks are staggered so that their edges are at least 0.14 um apart, which for two mcon pads is 0.43 um between centres.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Leaf
+     - Pins on the tracks
+   * - inlat__latch_1
+     - D column 0 row 1, WP column 1 row 2, WPB column 3 row 3, Q column 2 row 5
+   * - inlat__rdrv_1
+     - SELB column 1 row 4, A column 3 row 5, Z column 4 row 1
+   * - inlat__pgen_1
+     - CLK column 3 row 2, WP column 16 row 2, WPB column 18 row 3, EN column 14 row 5
+
 Device rows in the drawn cells
 ------------------------------
 
-The latch and the read driver use only part of each band.
-Every nfet is 0.42 um wide, from y = 0.235 to 0.655 um, and every pfet is 0.42 um wide, from 1.28 to 1.70 um.
+The latch and the read driver place every nfet at the bottom of its band, from y = 0.235 to 0.655 um, and every pfet at the top of its band, from 1.725 to 2.145 um, all 0.42 um wide.
+The gap between the rows then holds three li1 lanes on pin rows 2, 3 and 4, and the diffusion contacts (cuts centred at y = 0.42 and 1.96 um) keep their li1 one space clear of rows 2 and 4.
+Gate contacts lie in the gap, at a low pad (cut from 0.845 to 1.015 um) on row 2 or a high pad (cut from 1.32 to 1.49 um) on row 4.
+A low pad leaves row 4 free and a high pad leaves row 2 free.
+The two pads are 0.205 um apart in poly, 5 nm short of the poly space, so a column whose n and p parts carry different signals takes one of them in line and reaches the other through poly set aside by a poly space.
+Between such parts, poly can also run across a column from y = 0.995 to 1.385 um.
+The gate columns, diffusions and contacts of these two cells are drawn by ``inlat::layout::columns`` from a stick list of slots and gates, in which a gate whose rows carry the same net is one poly column and otherwise two parts.
 
-Gate contacts are placed in one of two lanes.
+The pulse generator and the flops keep their pfets at the bottom of the band, from 1.28 to 1.70 um, and contact their gates in one of two lanes.
 The lower lane lies in the gap between the rows, with the contact cut from y = 0.86 to 1.03 um, and reaches gates of either row.
 The upper lane lies above the p row, with the cut from 1.935 to 2.105 um, and reaches p gates only.
 Only one contact fits between the rows in a gate column.
