@@ -69,5 +69,25 @@ test places-kind "an unknown item kind is refused" -body {
     probe {inlat::layout::places 0.135 {{start a} {column g1}}}
 } -result {ERROR: unknown item kind 'column'}
 
+test columns-pitch "a wide end slot moves its contact off the gate, and a wide inner slot spreads the gates" -body {
+    probe {
+        inlat::layout::frame test_inverter 4
+        set places [inlat::layout::columns 0.135 {{slot a A A 0.39} {gate first A A} {slot y Y Y 0.66} {gate second A A} {slot b VGND VPWR}}]
+        list [dict get $places a] [dict get $places first] [dict get $places y] [dict get $places second] [dict get $places b] [dict get $places p_low]
+    }
+} -result {OK: 0.260 0.600 1.005 1.410 1.625 1.725}
+test columns-gate-last "a column list that ends with a gate is refused" -body {
+    probe {inlat::layout::frame test_inverter 3; inlat::layout::columns 0.135 {{slot a A A} {gate first A A}}}
+} -result {ERROR: a column list starts and ends with a slot}
+test columns-narrow "a contacted inner slot under 0.28 um is refused" -body {
+    probe {inlat::layout::frame test_inverter 4; inlat::layout::columns 0.135 {{slot a A A} {gate first A A} {slot y Y Y 0.275} {gate second A A} {slot b VGND VPWR}}}
+} -result {ERROR: slot y is narrower than 0.28 um}
+test columns-narrow-end "an end slot under 0.265 um is refused" -body {
+    probe {inlat::layout::frame test_inverter 3; inlat::layout::columns 0.135 {{slot a A A 0.26} {gate first A A} {slot b Y Y}}}
+} -result {ERROR: end slot a is narrower than 0.265 um}
+test columns-kind "an unknown column item is refused" -body {
+    probe {inlat::layout::frame test_inverter 3; inlat::layout::columns 0.135 {{slot a A A} {pad first A A} {slot b Y Y}}}
+} -result {ERROR: unknown column item kind 'pad'}
+
 unset ::env(PROBE_SCRIPT) ::env(PROBE_BUILD)
 cleanupTests
