@@ -1,7 +1,4 @@
-# usage: tclsh benches/word_wire.tcl ROW.spice GENERATOR.spice LATCH.spice LATCHES FAR_DATA
-# prints the load of the WP and WPB word wires of an extracted word row:
-# the row's capacitance on each net less the leaves' own, and the resistance
-# from the pulse generator's drains to the far latch's write gate
+#!/usr/bin/env tclsh
 
 proc fail {message} {
     puts stderr "word_wire: $message"
