@@ -1,18 +1,10 @@
 #!/usr/bin/env tclsh
 
-proc fail {message} {
-    puts stderr "word_wire: $message"
-    exit 1
-}
+set bench word_wire
+source [file join [file dirname [info script]] waveform.tcl]
 
 proc read_netlist {path} {
-    if {![file readable $path]} {
-        fail "$path is missing or unreadable"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text { } text
+    regsub -all {\n\+} [join [read_lines $path] \n] { } text
     return [split $text \n]
 }
 

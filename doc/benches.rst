@@ -81,7 +81,7 @@ The figures below are from the run of ``signoff run signoff/inlat_rf8x8.toml`` a
 The plan's capacitances are larger than the extracted ones, so the bench keeps them.
 The extracted resistances are larger, because they hold the li1 of the pulse generator's drains and the contacts and poly inside each latch, which the cells' own extraction (capacitance only) leaves out.
 The bench therefore takes the extracted figures, with the resistance to the first latch as the lead (449.6 ohm for WP, 781.2 ohm for WPB) and one seventh of the rest as each bit's section (4.95 ohm for both).
-The lead then carries the current of all eight latches, where the extracted row carries only the first latch's through its own contact and poly, so the bench is the slower of the two.
+In the bench the lead carries the current of all eight latches, where in the extracted row each latch's own contact and poly carry only that latch's current, so the bench puts more resistance in the word line's path than the row has. The extracted row itself was not simulated with the bench.
 The met1 per bit, 4.95 ohm extracted against 5.05 ohm planned, agrees with the sheet-resistance calculation within 2%.
 The stand-in cells of the bench's tests have no contacts or poly of their own, so those tests set the resistances back to the plan's met1.
 

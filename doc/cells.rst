@@ -119,7 +119,7 @@ The cell contains 6 transistors, all 0.42/0.15 um.
 The cell is 5 sites wide, 2.30 um by 2.38 um, and covers 5.47 um2.
 It uses the device rows of the latch bit, with its pfets at the top of the p band, and met1 only for the rails.
 The two SELB gates are strapped in poly above the row 3 lane, sel reaches the enable gate's n part along row 2, and A rises from its gate contact to row 5.
-A layout of 4 sites was tried and did not fit the SELB and sel gate contacts beside the sel drain column.
+A 4-site arrangement was worked out on paper and left no room for the SELB and sel gate contacts beside the sel drain column, so no 4-site layout was drawn.
 
 inlat__pgen_1
 -------------

@@ -103,6 +103,7 @@ A low pad leaves row 4 free and a high pad leaves row 2 free.
 The two pads are 0.205 um apart in poly, 5 nm short of the poly space, so a column whose n and p parts carry different signals takes one of them in line and reaches the other through poly set aside by a poly space.
 Between such parts, poly can also run across a column from y = 0.995 to 1.385 um.
 The gate columns, diffusions and contacts of these two cells are drawn by ``inlat::layout::columns`` from a stick list of slots and gates, in which a gate whose rows carry the same net is one poly column and otherwise two parts.
+It joins the two contacts of a slot whose rows carry the same signal with one li1 column and takes VGND and VPWR contacts to their rails, and ``inlat::layout::pad`` draws a gate contact at the low or the high pad.
 
 The pulse generator and the flops keep their pfets at the bottom of the band, from 1.28 to 1.70 um, and contact their gates in one of two lanes.
 The lower lane lies in the gap between the rows, with the contact cut from y = 0.86 to 1.03 um, and reaches gates of either row.

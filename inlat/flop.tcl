@@ -15,16 +15,6 @@ proc inlat::flop::upper_pad {column x} {
     shape locali [expr {$x - 0.165}] 1.935 [expr {$x + 0.165}] 2.105
 }
 
-# li1 to met1, with the met1 pad that an mcon needs
-proc inlat::flop::via {x y} {
-    cut mcon $x $y
-    shape metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-}
-
-proc inlat::flop::wire {x0 x1 y} {
-    shape metal1 [expr {min($x0, $x1)}] [expr {$y - 0.07}] [expr {max($x0, $x1)}] [expr {$y + 0.07}]
-}
-
 proc inlat::flop::strap {x y0 y1} {
     shape locali [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
 }
@@ -126,9 +116,9 @@ proc inlat::flop::draw {cell drive sites} {
     strap $s0 0.28 1.655
     gap_pad $c5 $c5
     shape locali [expr {$c5 - 0.21}] 0.415 [expr {$c5 - 0.04}] 1.03
-    via $s0 0.5
-    via [expr {$c5 - 0.125}] 0.5
-    wire $s0 [expr {$c5 - 0.125}] 0.5
+    inlat::layout::mcon_pad $s0 0.5
+    inlat::layout::mcon_pad [expr {$c5 - 0.125}] 0.5
+    inlat::layout::wire $s0 [expr {$c5 - 0.125}] 0.5
 
     # first: n drain up and across the clock column to the p drain, li1 in
     # the upper lane to the inverter, met1 in the gap to the second stage
@@ -138,9 +128,9 @@ proc inlat::flop::draw {cell drive sites} {
     upper_pad $c1 $c1
     shape locali $c1 1.935 [expr {$s4 + 0.085}] 2.105
     gap_pad $c6 $c6
-    via $s3 0.945
-    via $c6 0.945
-    wire $s3 $c6 0.945
+    inlat::layout::mcon_pad $s3 0.945
+    inlat::layout::mcon_pad $c6 0.945
+    inlat::layout::wire $s3 $c6 0.945
 
     # second: met1 above the p contacts from the conditional nfet's gate to
     # the drains, then li1 in the upper lane to the third stage
@@ -148,9 +138,9 @@ proc inlat::flop::draw {cell drive sites} {
     shape locali [expr {$c3 - 0.21}] 0.78 [expr {$c3 - 0.04}] 1.765
     strap $s7 0.28 2.105
     foreach point [list [expr {$c3 - 0.125}] $s7] {
-        via $point 1.68
+        inlat::layout::mcon_pad $point 1.68
     }
-    wire [expr {$c3 - 0.125}] $s7 1.68
+    inlat::layout::wire [expr {$c3 - 0.125}] $s7 1.68
     upper_pad $c9 [expr {$c9 - 0.13}]
     shape locali [expr {$s7 - 0.085}] 1.935 [expr {$c9 - 0.13}] 2.105
 

@@ -153,6 +153,17 @@ proc inlat::layout::contact {type x y} {
     paint $type [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
+# li1 to met1, with the met1 pad that an mcon needs
+proc inlat::layout::mcon_pad {x y} {
+    contact mcon $x $y
+    paint metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+}
+
+# met1 wire of the least width along y
+proc inlat::layout::wire {x0 x1 y} {
+    paint metal1 [expr {min($x0, $x1)}] [expr {$y - 0.07}] [expr {max($x0, $x1)}] [expr {$y + 0.07}]
+}
+
 # centres of slots and gates from {kind name ?width?}: a slot's width runs
 # from gate edge to gate edge, and an end slot holds its contact 0.14 um from
 # the gate and 0.125 um from the diffusion's edge
@@ -191,6 +202,17 @@ proc inlat::layout::places {left items} {
     return $places
 }
 
+# places items of one slot: an end slot holds its contact at the diffusion's
+# edge with any extra width toward the gate, an inner one is 0.28 um wide
+# when contacted and 0.21 um otherwise, plus the extra
+proc inlat::layout::slot_items {name position contacted extra} {
+    switch -- $position {
+        first {return [list [list start $name] [list space - $extra]]}
+        last {return [list [list space - $extra] [list end $name]]}
+        default {return [list [list slot $name [expr {($contacted ? 0.28 : 0.21) + $extra}]]]}
+    }
+}
+
 # gate columns of one diffusion group, left to right; each slot is
 # {n p ?extra? ?name?} with the net contacted in each row ("" for a node
 # between two gates), and each gate is {gate name} with the group's widths
@@ -224,15 +246,8 @@ proc inlat::layout::group {left widths items} {
         if {$name eq ""} {
             set name slot$slot
         }
-        if {$i == 0} {
-            lappend sequence [list start $name] [list space - $extra]
-        } elseif {$i == $count - 1} {
-            lappend sequence [list space - $extra] [list end $name]
-        } elseif {$n ne "" || $p ne ""} {
-            lappend sequence [list slot $name [expr {0.28 + $extra}]]
-        } else {
-            lappend sequence [list slot $name [expr {0.21 + $extra}]]
-        }
+        lappend sequence {*}[slot_items $name [expr {$i == 0 ? "first" : ($i == $count - 1 ? "last" : "inner")}] \
+            [expr {$n ne "" || $p ne ""}] $extra]
         lappend slots [list $name $n $p]
         incr slot
     }
@@ -290,9 +305,11 @@ proc inlat::layout::rows {} {
 # gate columns, diffusion and contacts from a stick list, left to right;
 # a slot is {slot name n p ?width?} with the net contacted in each row ("" for
 # a node between two gates), and a gate is {gate name n p}, one poly column
-# when both rows carry the same net and two parts otherwise
+# when both rows carry the same net and two parts otherwise. A slot whose
+# rows carry the same signal is joined by one li1 column, and VGND and VPWR
+# contacts reach their rails.
 proc inlat::layout::columns {left items} {
-    namespace upvar ::inlat::template length length
+    namespace upvar ::inlat::template length length height height
     set rows [rows]
     dict with rows {}
     if {[lindex $items 0 0] ne "slot" || [lindex $items end 0] ne "slot"} {
@@ -302,38 +319,27 @@ proc inlat::layout::columns {left items} {
     set sequence {}
     set count [llength $items]
     for {set i 0} {$i < $count} {incr i} {
-        set item [lindex $items $i]
-        lassign $item kind name n p width
+        lassign [lindex $items $i] kind name n p width
         switch -- $kind {
             gate {
                 lappend sequence [list gate $name]
+                continue
             }
-            slot {
-                set contacted [expr {$n ne "" || $p ne ""}]
-                if {$i == 0 || $i == $count - 1} {
-                    set extra [expr {$width eq "" ? 0 : $width - 0.265}]
-                    if {$extra < -1e-6} {
-                        error "end slot $name is narrower than 0.265 um"
-                    }
-                    if {$i == 0} {
-                        lappend sequence [list start $name] [list space - $extra]
-                    } else {
-                        lappend sequence [list space - $extra] [list end $name]
-                    }
-                } else {
-                    set least [expr {$contacted ? 0.28 : 0.21}]
-                    if {$width eq ""} {
-                        set width $least
-                    } elseif {$width < $least - 1e-6} {
-                        error "slot $name is narrower than $least um"
-                    }
-                    lappend sequence [list slot $name $width]
-                }
-            }
+            slot {}
             default {
                 error "unknown column item kind '$kind'"
             }
         }
+        set contacted [expr {$n ne "" || $p ne ""}]
+        set position [expr {$i == 0 ? "first" : ($i == $count - 1 ? "last" : "inner")}]
+        set least [expr {$position ne "inner" ? 0.265 : ($contacted ? 0.28 : 0.21)}]
+        if {$width eq ""} {
+            set width $least
+        }
+        if {$width < $least - 1e-6} {
+            error "[expr {$position eq "inner" ? "slot" : "end slot"}] $name is narrower than $least um"
+        }
+        lappend sequence {*}[slot_items $name $position $contacted [expr {$width - $least}]]
     }
     set places [places $left $sequence]
     set right [dict get $places right]
@@ -354,14 +360,37 @@ proc inlat::layout::columns {left items} {
             }
             continue
         }
-        if {$n ne ""} {
-            contact ndiffc $x $n_contact
-            paint locali [expr {$x - 0.085}] [expr {$n_contact - 0.165}] [expr {$x + 0.085}] [expr {$n_contact + 0.165}]
+        foreach net [list $n $p] type {ndiffc pdiffc} y [list $n_contact $p_contact] {
+            if {$net ne ""} {
+                contact $type $x $y
+                paint locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
+            }
         }
-        if {$p ne ""} {
-            contact pdiffc $x $p_contact
-            paint locali [expr {$x - 0.085}] [expr {$p_contact - 0.165}] [expr {$x + 0.085}] [expr {$p_contact + 0.165}]
+        if {$n eq "VGND"} {
+            paint locali [expr {$x - 0.085}] 0 [expr {$x + 0.085}] $n_contact
+        }
+        if {$p eq "VPWR"} {
+            paint locali [expr {$x - 0.085}] $p_contact [expr {$x + 0.085}] $height
+        }
+        if {$n eq $p && $n ne ""} {
+            paint locali [expr {$x - 0.085}] $n_contact [expr {$x + 0.085}] $p_contact
         }
     }
     return [dict merge $rows $places]
+}
+
+# gate contact of a word-row leaf at its low or high pad; a wide pad has
+# 0.08 um of poly beside its cut and a narrow one above and below, and a low
+# pad reaches down to the end of the column's n part
+proc inlat::layout::pad {x which {wide 0}} {
+    set rows [rows]
+    set y [dict get $rows ${which}_pad]
+    lassign [expr {$wide ? {0.165 0.135} : {0.135 0.165}}] half_x half_y
+    set bottom [expr {$y - $half_y}]
+    if {$which eq "low"} {
+        set bottom [expr {min($bottom, [dict get $rows n_high] + 0.13)}]
+    }
+    paint poly [expr {$x - $half_x}] $bottom [expr {$x + $half_x}] [expr {$y + $half_y}]
+    contact pc $x $y
+    paint locali [expr {$x - 0.085}] [expr {$y - 0.165}] [expr {$x + 0.085}] [expr {$y + 0.165}]
 }

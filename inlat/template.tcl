@@ -103,17 +103,22 @@ proc inlat::template::pin_point {column row} {
                  [format %.3f [expr {$pin_y0 + $row * $track_pitch}]]]
 }
 
-# schematic netlist
-proc inlat::template::read_subckt {path cell} {
+proc inlat::template::read_text {path what} {
     if {![file readable $path]} {
-        error "schematic netlist $path is missing or unreadable"
+        error "$what $path is missing or unreadable"
     }
     set handle [open $path]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# ports and body lines of one subcircuit, continuation lines joined
+proc inlat::template::subckt {path cell} {
+    set text [read_text $path "schematic netlist"]
     regsub -all {\n\+} $text { } text
     set ports {}
-    set devices {}
+    set body {}
     set inside 0
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} $line]
@@ -127,28 +132,38 @@ proc inlat::template::read_subckt {path cell} {
             continue
         }
         if {$inside && $first eq ".ends"} {
-            set inside 2
-            break
+            return [list $ports $body]
         }
-        if {$inside && [string match x* $first]} {
-            set head {}
-            foreach word $words {
-                if {[string first = $word] >= 0} {
-                    break
-                }
-                lappend head $word
-            }
-            if {![regexp -nocase {\sL=([0-9.eE+-]+)} " $line" -> l] || ![regexp -nocase {\sW=([0-9.eE+-]+)} " $line" -> w]} {
-                error "$path: device [lindex $words 0] has no numeric L or W"
-            }
-            lappend devices [list [lindex $words 0] [lindex $head end] $l $w]
+        if {$inside} {
+            lappend body $line
         }
     }
-    if {$inside == 0} {
+    if {!$inside} {
         error "$path has no .subckt $cell"
     }
-    if {$inside == 1} {
-        error "$path: .subckt $cell has no .ends"
+    error "$path: .subckt $cell has no .ends"
+}
+
+# ports and devices of a leaf's schematic netlist
+proc inlat::template::read_subckt {path cell} {
+    lassign [subckt $path $cell] ports body
+    set devices {}
+    foreach line $body {
+        set words [regexp -all -inline {\S+} $line]
+        if {![string match x* [string tolower [lindex $words 0]]]} {
+            continue
+        }
+        set head {}
+        foreach word $words {
+            if {[string first = $word] >= 0} {
+                break
+            }
+            lappend head $word
+        }
+        if {![regexp -nocase {\sL=([0-9.eE+-]+)} " $line" -> l] || ![regexp -nocase {\sW=([0-9.eE+-]+)} " $line" -> w]} {
+            error "$path: device [lindex $words 0] has no numeric L or W"
+        }
+        lappend devices [list [lindex $words 0] [lindex $head end] $l $w]
     }
     return [list $ports $devices]
 }

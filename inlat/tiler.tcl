@@ -11,16 +11,6 @@ namespace eval inlat::tiler {
     variable pads {}
 }
 
-proc inlat::tiler::read_text {path what} {
-    if {![file readable $path]} {
-        error "$what $path is missing or unreadable"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # size and li1 pin squares of a leaf, from its .mag
 proc inlat::tiler::leaf {cell folder} {
     if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} {
@@ -30,7 +20,7 @@ proc inlat::tiler::leaf {cell folder} {
     if {![file exists $path]} {
         error "no leaf $cell: $path does not exist"
     }
-    set text [read_text $path "leaf layout"]
+    set text [inlat::template::read_text $path "leaf layout"]
     if {![regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} {
         error "$path has no magscale line"
     }
@@ -55,7 +45,7 @@ proc inlat::tiler::read_floorplan {path} {
     set entries {}
     set names {}
     set number 0
-    foreach line [split [read_text $path floorplan] \n] {
+    foreach line [split [inlat::template::read_text $path floorplan] \n] {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
@@ -128,19 +118,6 @@ proc inlat::tiler::check_row {entries leaves} {
     return $end
 }
 
-# ports of a subcircuit, in order
-proc inlat::tiler::ports {path cell} {
-    set text [read_text $path "schematic netlist"]
-    regsub -all {\n\+} $text { } text
-    foreach line [split $text \n] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $words 0]] eq ".subckt" && [lindex $words 1] eq $cell} {
-            return [lrange $words 2 end]
-        }
-    }
-    error "$path has no .subckt $cell"
-}
-
 # pads on adjacent tracks must leave the metal space between their edges
 proc inlat::tiler::check_pads {pads} {
     variable pad_gap
@@ -171,7 +148,7 @@ proc inlat::tiler::begin {name floorplan} {
     set build $::inlat::layout::build
     set folder [file join $build mag]
 
-    set ::inlat::layout::ports [ports [file join $build spice $name.spice] $name]
+    set ::inlat::layout::ports [lindex [inlat::template::subckt [file join $build spice $name.spice] $name] 0]
     set ::inlat::layout::cell $name
     set entries [read_floorplan $floorplan]
     foreach entry $entries {
@@ -226,10 +203,8 @@ proc inlat::tiler::row_of {y} {
 
 # met1 word wire along one track
 proc inlat::tiler::track {row x0 x1} {
-    variable track_width
     lassign [inlat::template::pin_point 0 $row] - y
-    set half [expr {$track_width / 2.0}]
-    inlat::layout::paint metal1 [expr {min($x0, $x1)}] [expr {$y - $half}] [expr {max($x0, $x1)}] [expr {$y + $half}]
+    inlat::layout::wire $x0 $x1 $y
 }
 
 # mcon from a track down to a leaf pin
@@ -237,8 +212,7 @@ proc inlat::tiler::drop {net instance name} {
     variable pads
     lassign [pin $instance $name] x y
     set row [row_of $y]
-    inlat::layout::contact mcon $x $y
-    inlat::layout::paint metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    inlat::layout::mcon_pad $x $y
     lappend pads [list $net $row $x 0.145]
     return [list $x $y]
 }

@@ -56,12 +56,13 @@ proc run_deck {name case {overrides ""}} {
     return [list $folder $log $errors]
 }
 
-# exit code, standard output and standard error of benches/NAME.tcl on a run folder
-proc measure {name folder} {
+# exit code, standard output and standard error of benches/NAME.tcl, given
+# a run folder or other arguments
+proc measure {name args} {
     global root
     set script [file join $root benches $name.tcl]
     lassign [chan pipe] errors sink
-    set channel [open |[list tclsh $script $folder 2>@ $sink </dev/null]]
+    set channel [open |[list tclsh $script {*}$args 2>@ $sink </dev/null]]
     close $sink
     set output [read $channel]
     set code 0

@@ -17,19 +17,8 @@ set at [inlat::layout::columns 0.225 {
 }]
 dict with at {}
 
-# supplies
-shape locali [expr {$supply - 0.085}] 0 [expr {$supply + 0.085}] 0.585
-shape locali [expr {$supply - 0.085}] 1.795 [expr {$supply + 0.085}] 2.38
-
-# D, Q and inverse join their rows in one li1 column each
-foreach x [list $d $q $inverse] {
-    shape locali [expr {$x - 0.085}] 0.255 [expr {$x + 0.085}] 2.125
-}
-
 # WP: the write gate's n part, contacted below its p part
-shape poly [expr {$write - 0.165}] 0.785 [expr {$write + 0.165}] 1.065
-cut pc $write $low_pad
-shape locali [expr {$write - 0.085}] 0.765 [expr {$write + 0.085}] 1.095
+inlat::layout::pad $write low 1
 
 # WPB: the write gate's p part steps down under the Q column to the hold
 # gate's n part, clear of both gates' other parts
@@ -39,8 +28,7 @@ shape poly [expr {$write - 0.075}] 1.275 [expr {$step + 0.15}] 1.425
 shape poly $step 0.995 [expr {$step + 0.15}] 1.425
 shape poly $step 0.995 [expr {$hold + 0.075}] 1.145
 shape poly [expr {$hold - 0.075}] 0.785 [expr {$hold + 0.075}] 1.145
-shape poly [expr {$hold - 0.165}] 0.795 [expr {$hold + 0.165}] 1.065
-cut pc $hold $low_pad
+inlat::layout::pad $hold low 1
 shape locali [expr {$hold - 0.085}] 0.765 [expr {$hold + 0.085}] 1.275
 shape locali [expr {$hold - 0.085}] 1.105 [expr {$hold + 0.195}] 1.275
 
@@ -48,14 +36,11 @@ shape locali [expr {$hold - 0.085}] 1.105 [expr {$hold + 0.195}] 1.275
 # and the drains reach the keep gate along row 2
 shape poly [expr {$hold - 0.075}] 1.445 [expr {$hold + 0.075}] 1.595
 shape poly [expr {$hold - 0.075}] 1.445 [expr {$keep + 0.075}] 1.595
-shape poly [expr {$keep - 0.135}] 0.765 [expr {$keep + 0.135}] 1.095
-cut pc $keep $low_pad
-shape locali [expr {$keep - 0.085}] 0.765 [expr {$keep + 0.085}] 1.095
+inlat::layout::pad $keep low
 shape locali [expr {$keep - 0.085}] 0.765 $inverse 0.935
 
 # Q: the column reaches the store gate along row 4
-shape poly [expr {$store - 0.135}] 1.24 [expr {$store + 0.135}] 1.57
-cut pc $store $high_pad
+inlat::layout::pad $store high
 shape locali [expr {$store - 0.085}] 1.24 [expr {$store + 0.085}] 1.615
 shape locali $q 1.445 $store 1.615
 

@@ -15,31 +15,19 @@ set at [inlat::layout::columns 0.135 {
 }]
 dict with at {}
 
-# supplies
-shape locali [expr {$supply - 0.085}] 0 [expr {$supply + 0.085}] 0.585
-shape locali [expr {$supply - 0.085}] 1.795 [expr {$supply + 0.085}] 2.38
-
-foreach x [list $sel $z] {
-    shape locali [expr {$x - 0.085}] 0.255 [expr {$x + 0.085}] 2.125
-}
-
 # SELB: both upper gates strapped above the row 3 lane
 shape poly [expr {$invert - 0.075}] 1.305 [expr {$enable + 0.075}] 1.455
 shape poly [expr {$enable - 0.075}] 1.305 [expr {$enable + 0.075}] 1.595
-shape poly [expr {$invert - 0.135}] 1.24 [expr {$invert + 0.135}] 1.57
-cut pc $invert $high_pad
+inlat::layout::pad $invert high
 shape locali [expr {$invert - 0.085}] 1.24 [expr {$invert + 0.085}] 1.615
 shape locali [expr {$invert - 0.085}] 1.445 [expr {$invert + 0.175}] 1.615
 
 # sel reaches the lower enable gate along row 2
-shape poly [expr {$enable - 0.135}] 0.765 [expr {$enable + 0.135}] 1.095
-cut pc $enable $low_pad
-shape locali [expr {$enable - 0.085}] 0.765 [expr {$enable + 0.085}] 1.095
+inlat::layout::pad $enable low
 shape locali $sel 0.765 $enable 0.935
 
 # A rises to row 5 over its own gate
-shape poly [expr {$data - 0.135}] 1.24 [expr {$data + 0.135}] 1.57
-cut pc $data $high_pad
+inlat::layout::pad $data high
 shape locali [expr {$data - 0.085}] 1.24 [expr {$data + 0.085}] 1.955
 
 inlat::layout::pin SELB 1 4
