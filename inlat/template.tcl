@@ -113,8 +113,10 @@ proc inlat::template::read_text {path what} {
     return $text
 }
 
-# ports and body lines of one subcircuit, continuation lines joined
-proc inlat::template::subckt {path cell} {
+# ports and body lines of one subcircuit, continuation lines joined; each
+# body line is also given, as it is read, to the command prefix each, run in
+# the caller's frame
+proc inlat::template::subckt {path cell {each {}}} {
     set text [read_text $path "schematic netlist"]
     regsub -all {\n\+} $text { } text
     set ports {}
@@ -135,6 +137,9 @@ proc inlat::template::subckt {path cell} {
             return [list $ports $body]
         }
         if {$inside} {
+            if {[llength $each]} {
+                uplevel 1 [list {*}$each $line]
+            }
             lappend body $line
         }
     }
@@ -144,27 +149,35 @@ proc inlat::template::subckt {path cell} {
     error "$path: .subckt $cell has no .ends"
 }
 
-# ports and devices of a leaf's schematic netlist
-proc inlat::template::read_subckt {path cell} {
-    lassign [subckt $path $cell] ports body
-    set devices {}
-    foreach line $body {
-        set words [regexp -all -inline {\S+} $line]
-        if {![string match x* [string tolower [lindex $words 0]]]} {
-            continue
+# one device line of a leaf's schematic netlist as {name model l w}
+proc inlat::template::device {path line} {
+    set words [regexp -all -inline {\S+} $line]
+    set head {}
+    foreach word $words {
+        if {[string first = $word] >= 0} {
+            break
         }
-        set head {}
-        foreach word $words {
-            if {[string first = $word] >= 0} {
-                break
-            }
-            lappend head $word
-        }
-        if {![regexp -nocase {\sL=([0-9.eE+-]+)} " $line" -> l] || ![regexp -nocase {\sW=([0-9.eE+-]+)} " $line" -> w]} {
-            error "$path: device [lindex $words 0] has no numeric L or W"
-        }
-        lappend devices [list [lindex $words 0] [lindex $head end] $l $w]
+        lappend head $word
     }
+    if {![regexp -nocase {\sL=([0-9.eE+-]+)} " $line" -> l] || ![regexp -nocase {\sW=([0-9.eE+-]+)} " $line" -> w]} {
+        error "$path: device [lindex $words 0] has no numeric L or W"
+    }
+    return [list [lindex $words 0] [lindex $head end] $l $w]
+}
+
+# a device line of the subcircuit that read_subckt reads, added to its list
+proc inlat::template::collect_device {path line} {
+    upvar 1 devices devices
+    if {[string match {[xX]*} $line]} {
+        lappend devices [device $path $line]
+    }
+}
+
+# ports and devices of a leaf's schematic netlist; each device is checked as
+# it is read, so a garbled device is reported before a missing .ends
+proc inlat::template::read_subckt {path cell} {
+    set devices {}
+    set ports [lindex [subckt $path $cell [list inlat::template::collect_device $path]] 0]
     return [list $ports $devices]
 }
 
