@@ -15,10 +15,10 @@ LIB := $(CORNERS:%=build/lib/inlat__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := mk/characterise.tcl inlat/characterise.tcl inlat/measure.tcl inlat/liberty.tcl inlat/template.tcl
 
-.PHONY: all macro gds lib verilog test tests deck signoff clean
+.PHONY: all macro gds lib verilog block test tests deck signoff clean
 .DELETE_ON_ERROR:
 
-all: $(SPICE) $(MAG) $(LEF) macro gds lib verilog
+all: $(SPICE) $(MAG) $(LEF) macro gds lib verilog block
 
 macro: $(MACROS:%=build/mag/%.mag)
 
@@ -69,13 +69,34 @@ verilog: $(VERILOG)
 $(VERILOG) &: lib/inlat__tt_025C_1v80.lib mk/verilog.tcl inlat/verilog.tcl $(foreach c,$(CELLS),cells/$(c)/$(c).v)
 	tclsh mk/verilog.tcl lib/inlat__tt_025C_1v80.lib build/verilog $(CELLS)
 
+# routed block of the row cells
+BLOCK := build/block/inlat_cells_block
+TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
+
+block: $(BLOCK).gds build/block/timing.log
+
+$(BLOCK).odb $(BLOCK).def &: block/route.tcl block/violations.tcl block/inlat_cells_block.v $(LEF) lef/inlat7t.lef lib/inlat__tt_025C_1v80.lib
+	mkdir -p build/block && rm -f $(BLOCK).odb $(BLOCK).def
+	@if ! openroad -no_init -exit $< >build/block/route.log 2>&1; then \
+	  tail -20 build/block/route.log; rm -f $(BLOCK).odb $(BLOCK).def; exit 1; fi
+	cat $(BLOCK).summary
+
+$(BLOCK).gds: $(BLOCK).def block/stream.py block/layers.map $(GDS) $(LEF) lef/inlat7t.lef
+	$(PYTHON) block/stream.py --def $< --out $@ --lef $(TECH_LEF) --lef lef/inlat7t.lef \
+	  $(LEF:%=--lef %) $(CELLS:%=--gds build/gds/%.gds)
+
+build/block/timing.log: block/timing.tcl $(BLOCK).odb lib/inlat__tt_025C_1v80.lib
+	@if ! openroad -no_init -exit $< >$@.part 2>&1; then tail -20 $@.part; exit 1; fi
+	mv $@.part $@
+	grep "^worst slack\|^tns" $@
+
 test: tests deck signoff
 
 tests: all
 	tclsh tests/all.tcl
 
-deck: gds
-	$(PYTHON) inlat/template_deck.py $(GDS)
+deck: gds $(BLOCK).gds
+	$(PYTHON) inlat/template_deck.py $(GDS) $(BLOCK).gds
 
 signoff: all
 	signoff run signoff/inlat_cells.toml

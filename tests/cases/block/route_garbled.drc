@@ -1,0 +1,3 @@
+violation type: Short
+	srcs: net:CLK net:VGND
+Number of violations = 1
