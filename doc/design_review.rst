@@ -3,6 +3,7 @@ Design review
 
 Before any design work the plan was reviewed by reviewers who had no part in it, and every finding R1 to R10 and M1 to M5 was fixed in the plan.
 The cases C1 to C4 come from a second reading of the plan, the finding D1 from drawing the first leaves, and A1 from a review of the changed plan.
+The two minor points on tap distance and latch timing come from the review of the core, read-back and routed-block plan.
 Their rules are written into the cell descriptions, and each stays on the pending list until the part that it concerns exists.
 The table keeps each failing case with its severity, its fix and the test or run that covers it.
 
@@ -64,7 +65,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - A 1,504-transistor proxy takes 7.3 s per 10 ns cycle, so a 288-cycle pattern bench runs about 35 min per corner, past the 30 min bench limit.
      - serious
      - One short deck per pattern at tt and ss, a short race bench at every corner, faults caught by cell benches, one ngspice run per arc and corner, and a CI budget of 60 min on 2 cores.
-     - Not built yet for the macro benches. ``.ci/run`` on a clean clone of d31ef46 under ``taskset -c 0,1`` took 1873 s, 1183 s of it the characterisation of the six cells at three corners.
+     - Not built yet for the macro benches. ``.ci/run`` on a clean clone of d31ef46 under ``taskset -c 0,1`` took 1873 s, 1183 s of it the characterisation of the six cells at three corners. On a clean clone of 6d9bc31, with the routed block, it took 1226 s.
    * - M1, feedback survives ``load``
      - A feedback file saved after loading a second cell repeats the first cell's entries, so an explained warning can reappear under a cell that has no entry for it.
      - minor
@@ -119,4 +120,14 @@ The table keeps each failing case with its severity, its fix and the test or run
      - The flow's stock stages call tie mapping, buffering, clock-tree synthesis and hold repair, which the central cells cannot serve, and gaps of one to three sites leave the n-wells closer than 1.27 um.
      - serious
      - The first block is a structural netlist placed and routed by the project's own OpenROAD script with an ideal clock and the tap as filler.
-     - Not built yet (routed check of the cells configuration)
+     - inlat_cells_block (Routed block), 44 cells of every row cell at 50.3% utilisation with 332 filler taps, 0 detailed-route violations, passes the check routed (LVS of 456 devices, Magic's full rules and the kit's KLayout deck) in ``signoff run signoff/inlat_cells.toml`` at commit 6d9bc31, and routes clean up to 75% in the utilisation runs that Routed block, Utilisation, gives (outside ``make test``).
+   * - Minor, tap distance
+     - ``tapcell -distance 25.76`` staggers its taps, so a row holds one every 112 sites, and only the filler taps would bring it back to the template's 56 sites between taps and 28 at a row end.
+     - minor
+     - The distance is 28 sites (12.88 um), so every row holds a tap every 56 sites, and the row-end taps hold the 28 sites at each end. In inlat_cells_block no row has more than 55 sites between two taps before the filler taps are placed. The template deck's row rules run on the block.
+     - ``make deck`` on build/block/inlat_cells_block.gds, 12 rows clean, with tap.spacing and tap.end
+   * - Minor, latch timing
+     - WP of the pulse generator is a launched signal, so OpenSTA times no latch unless WP and WPB are declared generated clocks.
+     - minor
+     - WP and WPB of each word are generated clocks of CLK with both edges on its falling edge and are propagated, so the pulse generator's arcs give the pulse. The path from the enable flops to EN stays untimed, because the library gives EN no check, and Routed block, Timing, says so.
+     - ``block/timing.tcl`` in ``make block``, setup slack 5.11 ns and hold slack 4.12 ns at the latches at tt
