@@ -75,7 +75,7 @@ TECH_LEF := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd
 
 block: $(BLOCK).gds build/block/timing.log
 
-$(BLOCK).odb $(BLOCK).def &: block/route.tcl block/violations.tcl block/inlat_cells_block.v $(LEF) lef/inlat7t.lef lib/inlat__tt_025C_1v80.lib
+$(BLOCK).odb $(BLOCK).def &: block/route.tcl block/views.tcl block/violations.tcl block/inlat_cells_block.v $(LEF) lef/inlat7t.lef lib/inlat__tt_025C_1v80.lib
 	mkdir -p build/block && rm -f $(BLOCK).odb $(BLOCK).def
 	@if ! openroad -no_init -exit $< >build/block/route.log 2>&1; then \
 	  tail -20 build/block/route.log; rm -f $(BLOCK).odb $(BLOCK).def; exit 1; fi
@@ -85,7 +85,7 @@ $(BLOCK).gds: $(BLOCK).def block/stream.py block/layers.map $(GDS) $(LEF) lef/in
 	$(PYTHON) block/stream.py --def $< --out $@ --lef $(TECH_LEF) --lef lef/inlat7t.lef \
 	  $(LEF:%=--lef %) $(CELLS:%=--gds build/gds/%.gds)
 
-build/block/timing.log: block/timing.tcl $(BLOCK).odb lib/inlat__tt_025C_1v80.lib
+build/block/timing.log: block/timing.tcl block/views.tcl $(BLOCK).odb lib/inlat__tt_025C_1v80.lib
 	@if ! openroad -no_init -exit $< >$@.part 2>&1; then tail -20 $@.part; exit 1; fi
 	mv $@.part $@
 	grep "^worst slack\|^tns" $@

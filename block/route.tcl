@@ -1,26 +1,9 @@
-set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join [file dirname [info script]] views.tcl]
 source [file join $root block violations.tcl]
-set design inlat_cells_block
-set output [expr {[info exists ::env(BLOCK_OUTPUT)] ? $::env(BLOCK_OUTPUT) : [file join $root build block]}]
 set utilisation [expr {[info exists ::env(BLOCK_UTILISATION)] ? $::env(BLOCK_UTILISATION) : 50}]
-set cells {inlat__latch_1 inlat__rdrv_1 inlat__pgen_1 inlat__dfxtp_1 inlat__dfxtp_2 inlat__tap_1}
-set tap inlat__tap_1
 set site_width 0.46
 set row_height 2.38
-file mkdir $output
 
-proc fail {message} {
-    puts stderr "route.tcl: $message"
-    exit 1
-}
-
-# views
-read_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
-read_lef [file join $root lef inlat7t.lef]
-foreach cell $cells {
-    read_lef [file join $root build lef $cell.lef]
-}
-read_liberty [file join $root lib inlat__tt_025C_1v80.lib]
 read_verilog [file join $root block $design.v]
 link_design $design
 
@@ -95,10 +78,12 @@ set taps 0
 set ends 0
 set fillers 0
 set kinds {}
+set logic {}
 foreach instance [$block getInsts] {
     set master [[$instance getMaster] getName]
     if {$master ne $tap} {
         dict incr kinds $master
+        lappend logic $instance
     } elseif {[string match TAP_* [$instance getName]]} {
         incr taps
     } elseif {[string match PHY_* [$instance getName]]} {
@@ -111,15 +96,12 @@ set core [$block getCoreArea]
 set die [$block getDieArea]
 set core_width [ord::dbu_to_microns [$core dx]]
 set core_height [ord::dbu_to_microns [$core dy]]
-set logic [cell_area [lsearch -all -inline -not -exact [lmap instance [$block getInsts] {
-    expr {[[$instance getMaster] getName] eq $tap ? "" : $instance}
-}] ""]]
 set violations [route_violations $report]
 
 set handle [open [file join $output $design.summary] w]
 puts $handle [format "die            %.2f x %.2f um" [ord::dbu_to_microns [$die dx]] [ord::dbu_to_microns [$die dy]]]
 puts $handle [format "core           %.2f x %.2f um, %d rows of %d sites" $core_width $core_height $rows $sites]
-puts $handle [format "utilisation    %.1f%% (cells other than taps over the core)" [expr {100.0 * $logic / ($core_width * $core_height)}]]
+puts $handle [format "utilisation    %.1f%% (cells other than taps over the core)" [expr {100.0 * [cell_area $logic] / ($core_width * $core_height)}]]
 dict for {master count} [lsort -stride 2 -index 0 $kinds] {
     puts $handle [format "%-14s %d" $master $count]
 }

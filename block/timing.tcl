@@ -1,26 +1,11 @@
-set root [file normalize [file join [file dirname [info script]] ..]]
-set design inlat_cells_block
-set output [expr {[info exists ::env(BLOCK_OUTPUT)] ? $::env(BLOCK_OUTPUT) : [file join $root build block]}]
-set cells {inlat__latch_1 inlat__rdrv_1 inlat__pgen_1 inlat__dfxtp_1 inlat__dfxtp_2 inlat__tap_1}
+source [file join [file dirname [info script]] views.tcl]
 set period 10.0
 set rules [file join $::env(FLOW_HOME) platforms sky130hd rcx_patterns.rules]
-
-proc fail {message} {
-    puts stderr "timing.tcl: $message"
-    exit 1
-}
 
 if {![file exists $rules]} {
     fail "no extraction rules $rules"
 }
 
-# views
-read_lef [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd techlef sky130_fd_sc_hd__nom.tlef]
-read_lef [file join $root lef inlat7t.lef]
-foreach cell $cells {
-    read_lef [file join $root build lef $cell.lef]
-}
-read_liberty [file join $root lib inlat__tt_025C_1v80.lib]
 read_db [file join $output $design.odb]
 
 # parasitics of the routed wires
