@@ -15,7 +15,7 @@ LIB := $(CORNERS:%=build/lib/inlat__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := mk/characterise.tcl inlat/characterise.tcl inlat/measure.tcl inlat/liberty.tcl inlat/template.tcl
 
-.PHONY: all macro gds lib verilog block test tests deck signoff clean
+.PHONY: all macro gds lib verilog block second test tests deck signoff clean
 .DELETE_ON_ERROR:
 
 all: $(SPICE) $(MAG) $(LEF) macro gds lib verilog block
@@ -89,6 +89,10 @@ build/block/timing.log: block/timing.tcl block/views.tcl $(BLOCK).odb lib/inlat_
 	@if ! openroad -no_init -exit $< >$@.part 2>&1; then tail -20 $@.part; exit 1; fi
 	mv $@.part $@
 	grep "^worst slack\|^tns" $@
+
+# second simulations of the figures that the sign-off does not simulate
+second: $(EXTRACTED)
+	tclsh mk/second_simulation.tcl
 
 test: tests deck signoff
 

@@ -18,7 +18,7 @@ namespace eval inlat::characterise {
     # the supplies and bodies that a cell's ports may name
     variable supplies {VPWR vdd VGND 0 VPB vdd VNB 0}
 
-    variable cell_keys {pins arcs latch ff complement leakage quiet off loads}
+    variable cell_keys {pins arcs latch ff complement leakage stops quiet off loads}
     variable arc_kinds {combinational three_state_enable three_state_disable edge pulse setup hold width}
 }
 
@@ -111,6 +111,24 @@ proc inlat::characterise::read_cell {path} {
     foreach {pin spec} [dict get $body pins] {
         if {[lindex $spec 0] ni {input output}} {
             fail "$path: pin $pin is neither input nor output"
+        }
+    }
+    if {[dict exists $body stops]} {
+        set states {}
+        if {[dict exists $body leakage]} {
+            foreach state [dict get $body leakage] {
+                lappend states [lindex $state 0]
+            }
+        }
+        foreach stop [dict get $body stops] {
+            lassign $stop when length average
+            if {$when ni $states} {
+                fail "$path: stop of '$when', which is no leakage state"
+            }
+            if {![string is double -strict $length] || ![string is double -strict $average]
+                    || $average <= 0 || $average > $length} {
+                fail "$path: stop of '$when' is not a length and a shorter average in ns"
+            }
         }
     }
     if {[dict exists $body arcs]} {

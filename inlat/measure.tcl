@@ -583,8 +583,11 @@ proc inlat::characterise::static_deck {cell corner {nodes {}}} {
     lassign [static_plan $cell] phases measures
     set complement [complements $cell]
 
+    # ngspice's default gmin of 1e-12 S on every node outweighs the leakage
+    # that holds a floating node at -40 C, and draws it to mid-rail
     set stop [expr {[llength $phases] * $phase_time}]
-    set lines [sources $cell [phase_plan $cell $phases $ramp $phase_time] $vdd $stop]
+    set lines [list "option gmin=1e-15"]
+    lappend lines {*}[sources $cell [phase_plan $cell $phases $ramp $phase_time] $vdd $stop]
     foreach pin [pins $cell output] {
         lappend lines "alter c_$pin 1e-15"
     }
@@ -632,6 +635,22 @@ proc inlat::characterise::static_deck {cell corner {nodes {}}} {
         dict for {pin level} $levels {
             dict set plan $pin [list $level {} $ramp]
         }
+        # a state whose floating nodes the operating point loses is held in
+        # a quiet transient instead, for the stop that the cell lists
+        set stop [lsearch -inline -index 0 -exact [stops $cell] $when]
+        if {$stop ne ""} {
+            lassign $stop - length average
+            set end [expr {[last_clock_edge $cell $sequence $phase_time] + $length * 1e-9}]
+            lappend lines {*}[sources $cell [phase_plan $cell $sequence $ramp $phase_time] $vdd $end]
+            lappend lines {*}[quiet_transient $end]
+            lappend lines "meas tran leak$count avg i(v_VPWR) from=[number [expr {$end - $average * 1e-9}]] to=[number $end]"
+            lappend lines "meas tran level$count find v($stored) at=[number $end]"
+            lappend lines [echo 0 0 [list leak$count level$count]]
+            lappend names leak$count level$count
+            lappend measures [list leakage $when [stored_level $cell $when $levels]]
+            incr count
+            continue
+        }
         # the inputs alone do not decide a stored state, so the state is
         # reached in a transient and the operating point starts from every
         # node's level at its end
@@ -644,14 +663,65 @@ proc inlat::characterise::static_deck {cell corner {nodes {}}} {
                 lappend lines "let start$index = v($name)\[length(v($name)) - 1\]" "alterparam start$index = \$&start$index"
                 incr index
             }
-            lappend lines "reset"
+            lappend lines "reset" "option gmin=1e-15"
         }
-        lappend lines {*}[sources $cell $plan $vdd 1e-9] "op" "let leak$count = i(v_VPWR)" [echo 0 0 leak$count]
-        lappend names leak$count
-        lappend measures [list leakage $when]
+        lappend lines {*}[sources $cell $plan $vdd 1e-9] "op" "let leak$count = i(v_VPWR)"
+        if {$stored ne ""} {
+            lappend lines "let level$count = v($stored)" [echo 0 0 [list leak$count level$count]]
+            lappend names leak$count level$count
+            lappend measures [list leakage $when [stored_level $cell $when $levels]]
+        } else {
+            lappend lines [echo 0 0 leak$count]
+            lappend names leak$count
+            lappend measures [list leakage $when {}]
+        }
         incr count
     }
     return [list [control $lines] $names $measures [expr {$ramp + 0.62e-9}] $extra]
+}
+
+# {when length average} of the states held in a quiet transient, in ns
+proc inlat::characterise::stops {cell} {
+    return [expr {[dict exists $cell stops] ? [dict get $cell stops] : {}}]
+}
+
+# the time of the last edge of the clock in a sequence of phases, as
+# phase_plan places it; the start of the last phase where the clock does
+# not move in it
+proc inlat::characterise::last_clock_edge {cell sequence phase_time} {
+    set clock ""
+    foreach {pin spec} [dict get $cell pins] {
+        if {"clock" in [lrange $spec 1 end]} {
+            set clock $pin
+        }
+    }
+    set edge [expr {([llength $sequence] - 1) * $phase_time}]
+    if {$clock eq ""} {
+        return $edge
+    }
+    set level ""
+    set index 0
+    foreach levels $sequence {
+        if {[dict exists $levels $clock]} {
+            if {$level ne "" && [dict get $levels $clock] != $level} {
+                set edge [expr {$index * $phase_time + 0.2e-9}]
+            }
+            set level [dict get $levels $clock]
+        }
+        incr index
+    }
+    return $edge
+}
+
+# a long transient at a largest step of 50 ps, its points too many for the
+# 10 ps of the edge runs
+proc inlat::characterise::quiet_transient {stop} {
+    set lines [list "tran 10p [number $stop] 0 50p"]
+    foreach step {20p 7p} {
+        lappend lines "if time\[length(time) - 1\] < [number [expr {$stop - 1e-12}]]" \
+                      "tran 10p [number $stop] 0 $step" "end"
+    }
+    return $lines
 }
 
 # leakage (nW by state), capacitance (pF) and energy (pJ) of each input; a
@@ -664,7 +734,12 @@ proc inlat::characterise::static_figures {points measures vdd window {complement
     foreach measure $measures {
         set kind [lindex $measure 0]
         if {$kind eq "leakage"} {
-            lappend leakage [lindex $measure 1] [number [expr {-[dict get $values leak$count] * $vdd * 1e9}]]
+            lassign $measure - when expected
+            # a figure of another state than the one named is no figure
+            if {$expected ne "" && abs([dict get $values level$count] - $expected * $vdd) > 0.1 * $vdd} {
+                fail "the stored output is [number [dict get $values level$count]] V in the leakage state $when, so the state is lost"
+            }
+            lappend leakage $when [number [expr {-[dict get $values leak$count] * $vdd * 1e9}]]
             incr count
         } else {
             set pin [lindex $measure 1]

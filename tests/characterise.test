@@ -132,4 +132,39 @@ test characterise-cell-arc "an unknown arc kind fails" -body {
     inlat::characterise::read_cell [file join $cases unknown_arc.cell]
 } -returnCodes error -match glob -result {*unknown_arc.cell: 'sideways A Z' is no arc}
 
+test characterise-stop-state "a stop of a state that is not listed fails" -body {
+    inlat::characterise::read_cell [file join $cases stop_unknown_state.cell]
+} -returnCodes error -match glob -result {*stop_unknown_state.cell: stop of 'CLK&D&Q', which is no leakage state}
+test characterise-stop-average "an average longer than its stop fails" -body {
+    inlat::characterise::read_cell [file join $cases stop_long_average.cell]
+} -returnCodes error -match glob -result {*stop_long_average.cell: stop of '!CLK&!D&Q' is not a length and a shorter average in ns}
+
+# quiet stops
+set flop {pins {CLK {input clock} D input Q {output function IQ}} ff {clocked_on CLK next_state D}}
+test characterise-clock-edge-fall "the stop of a low phase runs from the falling clock edge" -body {
+    # CLK falls at the start of the third 2 ns phase, 0.2 ns in
+    format %.3g [inlat::characterise::last_clock_edge $flop {{CLK 0 D 1} {CLK 1 D 1} {CLK 0 D 1} {CLK 0 D 0}} 2e-9]
+} -result 4.2e-09
+test characterise-clock-edge-rise "the stop of a high phase runs from the rising clock edge" -body {
+    format %.3g [inlat::characterise::last_clock_edge $flop {{CLK 0 D 1} {CLK 1 D 1} {CLK 1 D 0}} 2e-9]
+} -result 2.2e-09
+test characterise-clock-edge-none "without a clock edge, from the last phase" -body {
+    format %.3g [inlat::characterise::last_clock_edge {pins {A input Z output}} {{A 0} {A 1} {A 1}} 2e-9]
+} -result 4e-09
+
+# leakage states and the stored output
+test characterise-leakage-held "a state whose stored output holds gives its figure" -body {
+    # -0.5 nA from 1.8 V is 0.9 nW
+    lindex [inlat::characterise::static_figures {0 {0 {leak0 -0.5e-9 level0 1.75}}} {{leakage CLK&Q 1}} 1.8 1e-9] 0
+} -result {CLK&Q 0.9}
+test characterise-leakage-lost-high "a stored 1 that reads 1.61 V of 1.8 V is lost" -body {
+    inlat::characterise::static_figures {0 {0 {leak0 -0.5e-9 level0 1.61}}} {{leakage CLK&Q 1}} 1.8 1e-9
+} -returnCodes error -result {the stored output is 1.61 V in the leakage state CLK&Q, so the state is lost}
+test characterise-leakage-lost-low "a stored 0 that reads 0.19 V is lost" -body {
+    inlat::characterise::static_figures {0 {0 {leak0 -0.5e-9 level0 0.19}}} {{leakage CLK&!Q 0}} 1.8 1e-9
+} -returnCodes error -result {the stored output is 0.19 V in the leakage state CLK&!Q, so the state is lost}
+test characterise-leakage-unstored "a cell without a stored output gives its figure" -body {
+    lindex [inlat::characterise::static_figures {0 {0 {leak0 -1e-9}}} {{leakage A {}}} 1.8 1e-9] 0
+} -result {A 1.8}
+
 cleanupTests
