@@ -15,10 +15,11 @@ proc inlat::interpolation::numbers {values what} {
     return $values
 }
 
-# index_1 and index_2 of a table: its own, else its template's
-proc inlat::interpolation::indices {library table what} {
+# index_1 and index_2 of a table: its own, else its template's, a group of
+# the given kind
+proc inlat::interpolation::indices {library table what {kind lu_table_template}} {
     set template {}
-    foreach group [inlat::verilog::groups $library lu_table_template] {
+    foreach group [inlat::verilog::groups $library $kind] {
         if {[inlat::verilog::name $group] eq [inlat::verilog::name $table]} {
             set template $group
         }

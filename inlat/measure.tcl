@@ -78,11 +78,11 @@ proc inlat::characterise::fixture {cell {extra {}}} {
 # a transient to stop, run again with a smaller largest step where ngspice
 # 45 gives up early with "timestep too small", which it does now and then
 # where a PWL corner falls on a sum of its largest steps
-proc inlat::characterise::transient {stop} {
-    set lines [list "tran 1p [number $stop] 0 10p"]
-    foreach step {7p 3p} {
+proc inlat::characterise::transient {stop {print 1p} {steps {10p 7p 3p}}} {
+    set lines [list "tran $print [number $stop] 0 [lindex $steps 0]"]
+    foreach step [lrange $steps 1 end] {
         lappend lines "if time\[length(time) - 1\] < [number [expr {$stop - 1e-12}]]" \
-                      "tran 1p [number $stop] 0 $step" "end"
+                      "tran $print [number $stop] 0 $step" "end"
     }
     return $lines
 }
@@ -642,7 +642,9 @@ proc inlat::characterise::static_deck {cell corner {nodes {}}} {
             lassign $stop - length average
             set end [expr {[last_clock_edge $cell $sequence $phase_time] + $length * 1e-9}]
             lappend lines {*}[sources $cell [phase_plan $cell $sequence $ramp $phase_time] $vdd $end]
-            lappend lines {*}[quiet_transient $end]
+            # a largest step of 50 ps, as the stop has too many points for
+            # the edge runs' 10 ps
+            lappend lines {*}[transient $end 10p {50p 20p 7p}]
             lappend lines "meas tran leak$count avg i(v_VPWR) from=[number [expr {$end - $average * 1e-9}]] to=[number $end]"
             lappend lines "meas tran level$count find v($stored) at=[number $end]"
             lappend lines [echo 0 0 [list leak$count level$count]]
@@ -711,17 +713,6 @@ proc inlat::characterise::last_clock_edge {cell sequence phase_time} {
         incr index
     }
     return $edge
-}
-
-# a long transient at a largest step of 50 ps, its points too many for the
-# 10 ps of the edge runs
-proc inlat::characterise::quiet_transient {stop} {
-    set lines [list "tran 10p [number $stop] 0 50p"]
-    foreach step {20p 7p} {
-        lappend lines "if time\[length(time) - 1\] < [number [expr {$stop - 1e-12}]]" \
-                      "tran 10p [number $stop] 0 $step" "end"
-    }
-    return $lines
 }
 
 # leakage (nW by state), capacitance (pF) and energy (pJ) of each input; a

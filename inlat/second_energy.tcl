@@ -447,21 +447,10 @@ proc inlat::second::energy::indices {library} {
             set table [lindex [inlat::verilog::groups $group rise_power] 0]
         }
     }
-    set template {}
-    foreach group [inlat::verilog::groups $library power_lut_template] {
-        if {[inlat::verilog::name $group] eq [inlat::verilog::name $table]} {
-            set template $group
-        }
+    if {$table eq ""} {
+        inlat::second::fail "$what: no such table"
     }
-    set result {}
-    foreach key {index_1 index_2} {
-        set text [inlat::verilog::attribute $table $key]
-        if {$text eq "" && $template ne ""} {
-            set text [inlat::verilog::attribute $template $key]
-        }
-        lappend result [inlat::interpolation::numbers [inlat::verilog::items_of $text] "$key of $what"]
-    }
-    return $result
+    return [inlat::interpolation::indices $library $table $what power_lut_template]
 }
 
 # the library's rise_power plus fall_power of the cycle at the point,
