@@ -3,7 +3,7 @@ Design review
 
 Before any design work the plan was reviewed by reviewers who had no part in it, and every finding R1 to R10 and M1 to M5 was fixed in the plan.
 The cases C1 to C4 come from a second reading of the plan, the finding D1 from drawing the first leaves, and A1 from a review of the changed plan.
-The two minor points on tap distance and latch timing come from the review of the core, read-back and routed-block plan, and S1 from the second simulations of the library.
+The two minor points on tap distance and latch timing come from the review of the core, read-back and routed-block plan, and L1 from the second simulations of the library.
 Their rules are written into the cell descriptions, and each stays on the pending list until the part that it concerns exists.
 The table keeps each failing case with its severity, its fix and the test or run that covers it.
 
@@ -131,7 +131,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - minor
      - WP and WPB of each word are generated clocks of CLK with both edges on its falling edge and are propagated, so the pulse generator's arcs give the pulse. The path from the enable flops to EN stays untimed, because the library gives EN no check, and Routed block, Timing, says so.
      - ``block/timing.tcl`` in ``make block``, setup slack 5.11 ns and hold slack 4.12 ns at the latches at tt
-   * - S1, leakage of floating nodes
+   * - L1, leakage of floating nodes
      - The characteriser took every leakage state at ngspice's default gmin of 1e-12 S, which draws a floating node toward mid-rail, so the libraries of c39f9be gave inlat__dfxtp_1 242 to 1539 nW with CLK high at tt, where quiet transients give 0.11 to 0.35 nW, and 11.3 uW with CLK low at ff.
      - serious
      - Leakage is taken at a gmin of 1e-15 S, a state whose stored output is lost fails the run, and the two low-phase states with a stored 1 are held for 20 ns in a transient. The four high-phase states keep the settled figure, which is 2.5 to 5.2 times under the mean over a 300 ns stop, and stand on the pending list.
