@@ -4,7 +4,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 PACKAGE := $(wildcard inlat/*.tcl)
 PYTHON := $(or $(PYTHON_EXE),python3)
 
-MACROS := inlat_rf8x8_word
+MACROS := inlat_rf8x8_word inlat_rf8x8_core
 SPICE := $(CELLS:%=build/spice/%.spice)
 MAG := $(CELLS:%=build/mag/%.mag)
 LEF := $(CELLS:%=build/lef/%.lef)
@@ -45,6 +45,11 @@ build/mag/$(1).mag: macro/$(1).tcl macro/$(1).floorplan build/spice/$(1).spice $
 	  tail -20 build/log/$(1).magic; rm -f build/mag/$(1).mag; exit 1; fi
 endef
 $(foreach macro,$(MACROS),$(eval $(call macro_rules,$(macro))))
+
+# the core instantiates the word row from its symbol and tiles its layout
+build/spice/inlat_rf8x8_word.spice: macro/inlat_rf8x8_word.sym
+build/spice/inlat_rf8x8_core.spice: macro/inlat_rf8x8_word.sch macro/inlat_rf8x8_word.sym
+build/mag/inlat_rf8x8_core.mag: build/mag/inlat_rf8x8_word.mag macro/inlat_rf8x8_word.floorplan
 
 gds: $(GDS)
 

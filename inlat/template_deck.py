@@ -320,16 +320,21 @@ def check_row(layout, source, leaves):
     cell.checked.update(("row.nested", "row.orient", "row.grid"))
     height = cell.units(HEIGHT)
     rows = {}
+    nested = 0
     for instance in source.each_inst():
         child = instance.cell
-        if child.cell_index() not in leaves:
-            cell.report("row.nested", instance.bbox(),
-                        "{} holds cells of its own; the deck checks rows of leaves only".format(child.name))
-            continue
         trans = instance.trans
         if instance.is_complex() or instance.is_regular_array() or trans.rot not in UPRIGHT + FLIPPED:
             cell.report("row.orient", instance.bbox(), "{} is placed as {}; row cells are upright or flipped".format(
                 child.name, instance.dcplx_trans))
+            continue
+        if child.cell_index() not in leaves:
+            # a row of leaves placed whole is checked as a cell of its own
+            if all(index in leaves for index in child.each_child_cell()):
+                nested += 1
+                continue
+            cell.report("row.nested", instance.bbox(),
+                        "{} holds cells that hold cells; the deck checks rows of leaves and cells of such rows only".format(child.name))
             continue
         # a leaf without an outline fails its own check
         box = leaves[child.cell_index()]
@@ -351,7 +356,7 @@ def check_row(layout, source, leaves):
             continue
         check_one_row(layout, source, cell, bottom, members)
 
-    if not rows and not cell.violations:
+    if not rows and not nested and not cell.violations:
         cell.report("row.nested", source.bbox(), "a row with no leaf in it")
     return cell
 

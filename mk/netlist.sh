@@ -29,7 +29,7 @@ mkdir -p "$HOME/.xschem"
 
 xschem -n -s -q -x \
   --rcfile "$rcfile" \
-  --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$root/cells" \
+  --tcl "set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$root/cells:$root/macro" \
   -o "$outdir" -N "$cell.spice" \
   "$schematic"
 

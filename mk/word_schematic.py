@@ -1,11 +1,48 @@
-# writes macro/inlat_rf8x8_word.sch from the leaf symbols, in lab_pin style
+# writes macro/inlat_rf8x8_word.sch from the leaf symbols, in lab_pin style,
+# or with --symbol macro/inlat_rf8x8_word.sym
+import sys
+
 bits = 8
-lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-         "T {written by mk/word_schematic.py} -400 -900 0 0 0.3 0.3 {}"]
 pins = [("ipin", "CLK"), ("ipin", "EN"), ("ipin", "SELB")]
 pins += [("ipin", f"D{i}") for i in range(bits)]
 pins += [("opin", f"Z{i}") for i in range(bits)]
 pins += [("iopin", "VPWR"), ("iopin", "VGND")]
+
+# symbol: inputs left, outputs right, supplies top and bottom
+if sys.argv[1:] == ["--symbol"]:
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+             "V {}", "S {}", "E {}",
+             "L 4 -100 -120 100 -120 {}", "L 4 -100 120 100 120 {}",
+             "L 4 -100 -120 -100 120 {}", "L 4 100 -120 100 120 {}"]
+    boxes, texts = [], []
+    left = right = 0
+    for kind, name in pins:
+        if kind == "ipin":
+            x, y = -120, -100 + 20 * left
+            left += 1
+            lines.append(f"L 4 -120 {y} -100 {y} {{}}")
+            texts.append(f"T {{{name}}} -95 {y - 6} 0 0 0.2 0.2 {{}}")
+        elif kind == "opin":
+            x, y = 120, -70 + 20 * right
+            right += 1
+            lines.append(f"L 4 100 {y} 120 {y} {{}}")
+            texts.append(f"T {{{name}}} 95 {y - 6} 0 1 0.2 0.2 {{}}")
+        else:
+            top = name == "VPWR"
+            x, y = 0, -140 if top else 140
+            lines.append(f"L 4 0 {y} 0 {-120 if top else 120} {{}}")
+            texts.append(f"T {{{name}}} 0 {-118 if top else 104} 0 0 0.2 0.2 {{hcenter=true}}")
+        direction = {"ipin": "in", "opin": "out", "iopin": "inout"}[kind]
+        boxes.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={name} dir={direction}}}")
+    texts += ["T {@symname} 0 -156 0 0 0.2 0.2 {hcenter=true}",
+              "T {@name} 105 -136 0 0 0.2 0.2 {}",
+              "T {written by mk/word_schematic.py --symbol} -100 -190 0 0 0.15 0.15 {}"]
+    print("\n".join(lines + boxes + texts))
+    sys.exit()
+
+lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+         "T {written by mk/word_schematic.py} -400 -900 0 0 0.3 0.3 {}"]
 for n, (kind, name) in enumerate(pins):
     flip = " 0 1" if kind == "iopin" else " 0 0"
     lines.append(f"C {{devices/{kind}.sym}} -400 {-800 + 40 * n}{flip} {{name=p{n + 1} lab={name}}}")

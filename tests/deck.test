@@ -63,6 +63,9 @@ test deck-end-left-28 "28 sites before the first tap pass" -body {
 test deck-end-right-28 "28 sites after the last tap pass" -body {
     rules end_right_28
 } -result {0 {}}
+test deck-nested "a row cell placed whole, upright and flipped, passes" -body {
+    rules nested
+} -result {0 {}}
 
 # just past a limit
 test deck-rail-047 "a rail 0.47 um wide fails" -body {
@@ -136,6 +139,9 @@ test deck-end-left-29 "29 sites before the first tap fail" -body {
 test deck-end-right-29 "29 sites after the last tap fail" -body {
     rules end_right_29
 } -result {1 tap.end}
+test deck-nested-deep "a row cell inside a cell inside the top cell fails" -body {
+    rules nested_deep
+} -result {1 row.nested}
 test deck-no-tap "a row without a tap fails" -body {
     rules no_tap
 } -result {1 tap.end}

@@ -10,7 +10,8 @@ Lines of a case:
                                       x = 0; ITEM is CELL, CELL:h (mirrored) or
                                       CELL*COUNT, or gap for
                                       an empty site; a second row line for the same
-                                      cell adds a row flipped above the first
+                                      cell adds a row flipped above the first; CELL
+                                      may be a cell of earlier row lines, placed whole
     shape NAME LAYER X0 Y0 X1 Y1      one more box in the cell NAME, on nsdm, psdm,
                                       nwell, met1 or tap
 
@@ -111,9 +112,11 @@ class Writer:
                 continue
             cell_name, _, count = item.partition("*")
             cell_name, _, orientation = cell_name.partition(":")
-            if cell_name not in self.cells or self.cells[cell_name][1] is None:
-                fail("row {} places {}, which is not a leaf or tap of the case".format(name, cell_name))
+            if cell_name not in self.cells or cell_name == name:
+                fail("row {} places {}, which is not a leaf, tap or row of the case".format(name, cell_name))
             child, width = self.cells[cell_name]
+            if width is None:
+                width = child.dbbox().width() - 2 * float(DEFAULTS["nwell_reach"])
             for _ in range(int(count) if count else 1):
                 mirrored = orientation == "h"
                 flipped = index % 2 == 1
