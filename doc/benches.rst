@@ -390,3 +390,65 @@ The stretch row flop_clock_q holds ``clock_q_ps`` against 315 ps at tt.
      - a Q that never moves fails the run and prints no delay
    * - flop_missing
      - a deck without the netlist of inlat__dfxtp_2 fails the run
+
+Core bench
+----------
+
+``benches/core.sp`` writes whole words into the register-file core (inlat_rf8x8_core) and reads them back on its read bitlines.
+The deck drives D, A, WE, EN and SELB directly, as the decoders will, in one transient of 48 cycles at a 10 ns period, so that the models load once.
+It writes the walking one (word k holds 1 in bit k only), the checkerboard (0x55 in the even words, 0xaa in the odd ones) and its inverse.
+Each pattern takes 16 cycles, and word k is written in cycle k and read in cycle k + 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - D0 to D7, A0 to A2, WE
+     - EN
+     - SELB
+     - Pull on RBL
+   * - write of word k
+     - change 1 ns after the rising edge to the next cycle's word, index and write enable
+     - ENk high from 1 ns to 8 ns after the rising edge, well past the write pulse
+     - all high
+     - lets go at 0.5 ns and holds again at 8.5 ns
+   * - read of word k
+     - as above
+     - all low
+     - SELBk falls at 0.5 ns and rises at 8 ns
+     - lets go in the picosecond before SELBk starts to fall and holds again at 8.5 ns
+
+A floating bitline keeps its last level, so between reads each bitline is pulled through 1 S to the level of its D, which in a read cycle carries the word being read.
+Every read must therefore drive every bitline from the wrong rail.
+Each bitline is loaded by 5 fF, the output load of the block's timing.
+The transient takes steps of at most 100 ps, which on the schematic placed the slowest read within 2 ps of a run with 20 ps steps.
+
+``benches/core.tcl`` reads SELB and RBL from ``core_wave.txt`` and the reads from ``core_reads.txt``.
+A bit is right when its bitline lies within 10% of VDD of the complement of the bit where SELB starts to rise.
+Its read time runs from the 50% point of SELB's fall to the last time the bitline enters that band.
+``errors`` counts the wrong bits of every read, and ``read_ns`` is the longest read time.
+A bitline that never settles, or settles at the wrong level, is a wrong bit whose read time is the whole window (7.47 ns).
+A read whose SELB does not fall exactly once in its window makes the script exit with an error and print no figure.
+So do a bitline already in its band when the pull lets go, waves that end before the last read, a missing or garbled file and an unparsed line.
+The rows core_pattern_errors (at most 0) and core_read_ns (at most 2.0 ns, half of the macro's 4.0 ns access budget) hold the two figures at tt and ss.
+This bench gives way to the macro's pattern benches when they land.
+
+``tests/core.test`` runs the measurement on decks of ideal sources whose bitlines follow set patterns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+   * - core_ideal
+     - every bit right, 0 errors, and a read of 1.000 ns
+   * - core_stuck
+     - one bit wrong in the first word and one in the last, 2 errors
+   * - core_weak
+     - a bitline that never settles, 3 errors and a read of 7.470 ns
+   * - core_silent
+     - a word that never drives, 24 errors
+   * - core_slow
+     - one bit 0.5 ns slower, a read of 1.500 ns within 1 ps
+   * - spoiled copies of a good run folder
+     - a missing waveform or read file, a garbled number, a short line, a NaN, a SELB that never falls, no pull and waves that end early each fail the run

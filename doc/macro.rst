@@ -1,9 +1,15 @@
+Macro
+=====
+
+The register file is built in levels from the leaves: the word row holds one word, and the core stacks eight word rows under the flops that capture the data, the address and the write enable.
+The full macro, with the decoders, buffers and ties around the core, is not built yet.
+
 Word row
-========
+--------
 
 inlat_rf8x8_word is one word of the register file: a tap, the pulse generator and eight bits, each a latch (inlat__latch_1) and a read driver (inlat__rdrv_1), with two more taps.
 The pulse generator drives WP and WPB to every latch, SELB turns on every read driver, and each bit takes its write bitline D and drives its read bitline Z.
-It is the first level of the macro, and the core will stack eight of these rows with a row of flops.
+It is the first level of the macro.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +47,7 @@ The row is 119 sites wide, 54.74 um by 2.38 um.
 A run of ``signoff run signoff/inlat_rf8x8.toml`` prints 157.64 um2 for it, its bounding box with the n-well's reach and the rails.
 
 Floorplan
----------
+~~~~~~~~~
 
 ``macro/inlat_rf8x8_word.floorplan`` places the leaves, one line each with the instance, the cell and its x in um.
 
@@ -71,7 +77,7 @@ The schematic (``macro/inlat_rf8x8_word.sch``) instantiates the same leaves from
 The track plan of the row is given in Row template, Word-row tracks.
 
 Tiler
------
+~~~~~
 
 The procedures of ``inlat::tiler`` place the leaves from a floorplan and draw metal and contacts in the parent cell only, never diffusion or poly, so no device crosses a cell boundary.
 
@@ -103,8 +109,213 @@ The cases are in ``tests/tiler.test``.
 ``make macro`` draws the row in batch Magic from ``macro/inlat_rf8x8_word.tcl``.
 
 Sign-off
---------
+~~~~~~~~
 
-``signoff/inlat_rf8x8.toml`` includes the locked limits of the macro and lists inlat_rf8x8_word with its layout and the leaves' folder.
+``signoff/inlat_rf8x8.toml`` includes the locked limits of the macro and lists inlat_rf8x8_word and inlat_rf8x8_core with their layouts and the leaves' folder.
 Its drc, lvs and pex pass for the row in ``signoff run``.
 The macro's own rows (patterns, race, clock stop, access and write-through) have no macro or bench yet, and each stands on the pending list.
+
+Core
+----
+
+inlat_rf8x8_core stacks the eight word rows under two rows of flops.
+The eight data flops (inlat__dfxtp_1) capture D0 to D7 at the rising edge of CLK and drive the write bitlines WBL0 to WBL7 down through every word row.
+The three address flops and the write-enable flop (inlat__dfxtp_2) capture A0 to A2 and WE for the decoders, which are not drawn yet.
+Until they are, the core takes each word's EN and SELB at its left edge, as the decoders will drive them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer and place
+     - Function
+   * - CLK
+     - input
+     - met2, top edge
+     - clock of every flop and pulse generator
+   * - D0 to D7
+     - input
+     - met2, top edge
+     - write data
+   * - A0 to A2, WE
+     - input
+     - met2, top edge
+     - address and write enable
+   * - AQ0 to AQ2, WEQ
+     - output
+     - met2, top edge
+     - captured address and write enable, to the decoders
+   * - EN0 to EN7
+     - input
+     - met1, left edge, on each word row's own EN entry
+     - word enables from the decoders
+   * - SELB0 to SELB7
+     - input
+     - met1, left edge, on each word row's own SELB entry
+     - read selects from the decoders, active low
+   * - RBL0 to RBL7
+     - tri-state output
+     - met2, bottom edge
+     - read bitlines, the complement of the selected word's bits
+   * - VPWR, VGND
+     - supply
+     - met4 stripes over the full height
+     - power and ground
+
+The core is 119 sites wide and 25.16 um high, 54.74 um by 25.16 um or 1377.3 um2.
+A run of ``signoff run signoff/inlat_rf8x8.toml`` prints 1414.4 um2 for it, its bounding box with the n-well's reach and the rails.
+That is 22.1 um2 a bit, against 19.7 um2 a bit for the word row by the same measure, because the flop rows and their gaps add 6.12 um of height to the 19.04 um of the word rows.
+
+Floorplan
+~~~~~~~~~
+
+``macro/inlat_rf8x8_core.floorplan`` gives each row with its y and orientation, and each cell with its x and row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - y (um)
+     - Orientation
+     - Contents by site
+   * - 0 to 7
+     - 0.00 to 16.66, 2.38 apart
+     - N for even rows, FS for odd
+     - word rows word0 to word7, sharing their rails
+   * - 8
+     - 19.72
+     - FS
+     - taps at 0 and 1, data0 to data3 at 2 to 57, a tap at 58, data4 to data7 at 59 to 114, taps at 115 to 118
+   * - 9
+     - 22.78
+     - N
+     - a tap at 0, address0 at 1 to 15, a tap at 16, address1, address2 and enable at 17 to 61, a tap at 62
+
+A data flop is 14 sites and a bit column 12, so the eight data flops fill a row of their own, and the four flops of the address and write enable take the row above it.
+Each flop row keeps a tap at most 56 sites from the next and 28 from its ends, as every word row does.
+
+The flop rows keep 0.68 um, two track pitches, from the row below them, with rails of their own.
+Where two rows share a rail, a tap of one row that does not sit exactly over a tap of the other leaves nsdm and psdm meeting at a corner, and Magic fills that corner in the parent when it writes the GDS, over the opposite implant.
+The word rows line their taps up, but the flops cannot, because eight data flops do not fit between taps placed over the word rows' taps at sites 0, 57 and 106.
+The data row is flipped, so that its VPWR side faces the VGND rail of word7, and the address row is upright, so that the two flop rows face each other with VGND.
+No two n-wells therefore face each other across a gap.
+
+The data flops are placed so that no Q lies on a bitline column.
+Each write bitline runs on met2 from the Q of its flop down to the middle of word7, across on met3 at y = 17.85 um to its own column, and down that column on met2 to the latch of word0.
+The jogs do not overlap, so they share one met3 track.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Q of the data flop, x (um)
+     - Write bitline column, x (um)
+     - Read bitline column, x (um)
+   * - 0
+     - 7.13
+     - 9.89
+     - 14.95
+   * - 1
+     - 13.57
+     - 15.41
+     - 20.47
+   * - 2
+     - 20.01
+     - 20.93
+     - 25.99
+   * - 3
+     - 26.45
+     - 26.91
+     - 31.97
+   * - 4
+     - 33.35
+     - 32.43
+     - 37.49
+   * - 5
+     - 39.79
+     - 37.95
+     - 43.01
+   * - 6
+     - 46.23
+     - 43.47
+     - 48.53
+   * - 7
+     - 52.67
+     - 49.45
+     - 54.51
+
+Each read bitline runs on met2 from the read driver of word7 down to the bottom edge.
+The data and address inputs and the captured address run on met2 from their flops to the top edge, on columns that no flop pin of the row above uses.
+CLK enters at the top edge at x = 0.23 um, over the first site, and runs down a met2 spine with a via1 onto each word row's own clock entry, and a met3 bus in each flop row (y = 20.60 um and 24.30 um) feeds the flops' clock pins.
+VPWR and VGND are met4 stripes 1.6 um wide over the full height, VPWR at x = 5.29 um and 30.13 um and VGND at x = 18.63 um and 45.31 um, joined to every rail of their net by a stack of via1, via2 and via3.
+The stripes lie on columns that no bitline or flop pin crosses at a rail, and are wide enough for the 0.8 um via4 of a power grid above.
+
+Tiling the core
+~~~~~~~~~~~~~~~
+
+``make macro`` draws the core in batch Magic from ``macro/inlat_rf8x8_core.tcl`` with the procedures that the core adds to ``inlat::tiler``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Procedure
+     - Action
+   * - ``begin NAME FLOORPLAN``
+     - also reads row lines and places each cell upright or flipped in its row; a cell whose own floorplan lies beside the core's is a tiled row
+   * - ``pin INSTANCE INNER/PIN``
+     - gives a leaf pin inside a tiled row, mirrored in a flipped row
+   * - ``stack NET INSTANCE PIN``
+     - takes a leaf pin up to met2 through an mcon, a met1 pad and a via1
+   * - ``vertical NET X Y0 Y1``, ``jog NET X0 X1 Y``
+     - draw met2 along a column, and met3 between two via2s
+   * - ``via1``, ``via2``, ``via3``
+     - draw one via with its pads
+   * - ``stripe NET X HALF``
+     - draws a met4 stripe and its stack onto every rail of its net
+   * - ``edge_pin``, ``side_pin``
+     - label a met2 pin on the top or bottom edge, or a met1 pin on the left edge
+   * - ``finish_rows STRIPES``
+     - checks the pads, draws every row's rails, labels the stripes and saves the cell
+
+Every met2, met3 and met4 shape that the tiler draws is claimed for its net, and a shape that comes closer than the layer's spacing to one of another net is refused.
+``begin`` also refuses rows that overlap, two rows that meet VPWR to VGND, and a cell in a row that the floorplan does not give, and ``pin`` refuses a column that a tiled row does not hold.
+``stripe`` refuses a stripe outside the cell and a stripe whose stack would meet another net's wire at a rail.
+The cases are in ``tests/tiler.test``.
+
+The template deck checks each flop row as a row of leaves, and a word row placed whole in the core as the cell that it checks on its own.
+A row cell that holds cells that hold cells is still refused (``tests/deck.test``).
+
+Sign-off of the core
+~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/inlat_rf8x8.toml --only drc,lvs,pex`` on the core of 40d57bf passes drc (Magic's full rules and the kit's KLayout deck), lvs against the netlist of ``macro/inlat_rf8x8_core.sch`` (1,368 transistors) and pex.
+The hvtp_twin_core fault applies the latch's hvtp patch of the cells configuration, rebuilds the core from the patched latch and must fail the core's lvs, which it does in ``signoff run --only faults``.
+``make deck`` runs the template deck on the core's GDS, clean.
+
+The core bench (Benches, Core bench) writes and reads back the walking one, the checkerboard and its inverse on the extracted core.
+The figures below are from ``signoff run signoff/inlat_rf8x8.toml --only spec`` on the core of 40d57bf, with both corners run side by side on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wrong bits
+     - Slowest read (ns)
+     - Slowest bit
+     - Wall time of the deck
+   * - tt_025C_1v80
+     - 0
+     - 1.458
+     - RBL1 rising, word 0
+     - 7 min 13 s
+   * - ss_100C_1v60
+     - 0
+     - 2.105
+     - RBL1 rising, word 0
+     - 5 min 21 s
+
+Every bit reads back right at both corners, so core_pattern_errors is met.
+The slowest read at ss misses the core_read_ns limit of 2.0 ns by 0.10 ns and stands on the pending list.
+A rising read bitline is pulled up through the two stacked 0.42 um pfets of inlat__rdrv_1, and no wider read driver or sense stage is drawn yet.
