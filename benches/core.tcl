@@ -78,40 +78,6 @@ proc read_wave {path} {
     return $wave
 }
 
-# index of the last point at or before t
-proc point_before {time t} {
-    set low 0
-    set high [expr {[llength $time] - 1}]
-    while {$low < $high} {
-        set middle [expr {($low + $high + 1) / 2}]
-        if {[lindex $time $middle] <= $t} {
-            set low $middle
-        } else {
-            set high [expr {$middle - 1}]
-        }
-    }
-    return $low
-}
-
-proc value_at {time values t} {
-    set i [point_before $time $t]
-    if {$i == [llength $time] - 1} {
-        return [lindex $values end]
-    }
-    set t0 [lindex $time $i]
-    set t1 [lindex $time [expr {$i + 1}]]
-    set v0 [lindex $values $i]
-    set v1 [lindex $values [expr {$i + 1}]]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-}
-
-proc ns {t} {
-    return [format %.3f [expr {$t * 1e9}]]
-}
-
 # Time at which a bitline last enters the band around level before close,
 # searched back to open, or "" if it lies outside the band at close. A bitline
 # already inside the band at open was not held by the pull, so that read

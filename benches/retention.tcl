@@ -75,39 +75,6 @@ proc read_wave {path} {
     return $wave
 }
 
-# index of the last point at or before t
-proc point_before {time t} {
-    set low 0
-    set high [expr {[llength $time] - 1}]
-    while {$low < $high} {
-        set middle [expr {($low + $high + 1) / 2}]
-        if {[lindex $time $middle] <= $t} {
-            set low $middle
-        } else {
-            set high [expr {$middle - 1}]
-        }
-    }
-    return $low
-}
-
-proc value_at {time values t} {
-    if {$t < [lindex $time 0] || $t > [lindex $time end]} {
-        fail [format "%.4f ns lies outside the simulated time" [expr {$t * 1e9}]]
-    }
-    set i [point_before $time $t]
-    if {$i == [llength $time] - 1} {
-        return [lindex $values end]
-    }
-    set t0 [lindex $time $i]
-    set t1 [lindex $time [expr {$i + 1}]]
-    set v0 [lindex $values $i]
-    set v1 [lindex $values [expr {$i + 1}]]
-    if {$t1 == $t0} {
-        return $v1
-    }
-    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-}
-
 # least and greatest value from start to end, ends interpolated
 proc extremes {time values start end} {
     set inside [list [value_at $time $values $start] [value_at $time $values $end]]
@@ -138,9 +105,6 @@ proc last_before {times t} {
     return $found
 }
 
-proc ns {t} {
-    return [format %.3f [expr {$t * 1e9}]]
-}
 
 set directory [expr {[llength $argv] ? [lindex $argv 0] : ""}]
 if {$directory eq ""} {

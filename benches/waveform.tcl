@@ -38,3 +38,40 @@ proc crossings {time values level sense} {
     }
     return $found
 }
+
+# index of the last point at or before t
+proc point_before {time t} {
+    set low 0
+    set high [expr {[llength $time] - 1}]
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        if {[lindex $time $middle] <= $t} {
+            set low $middle
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    return $low
+}
+
+proc value_at {time values t} {
+    if {$t < [lindex $time 0] || $t > [lindex $time end]} {
+        fail [format "%.4f ns lies outside the simulated time" [expr {$t * 1e9}]]
+    }
+    set i [point_before $time $t]
+    if {$i == [llength $time] - 1} {
+        return [lindex $values end]
+    }
+    set t0 [lindex $time $i]
+    set t1 [lindex $time [expr {$i + 1}]]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values [expr {$i + 1}]]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+proc ns {t} {
+    return [format %.3f [expr {$t * 1e9}]]
+}

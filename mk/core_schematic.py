@@ -1,9 +1,9 @@
 # writes macro/inlat_rf8x8_core.sch in lab_pin style: eight word rows,
 # the data flops on the write bitlines and the address and write-enable flops
+from schematic import Schematic
+
 words = 8
 bits = 8
-lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-         "T {written by mk/core_schematic.py} -1400 -300 0 0 0.3 0.3 {}"]
 
 # ports
 pins = [("ipin", "CLK")]
@@ -14,18 +14,11 @@ pins += [("ipin", f"SELB{k}") for k in range(words)]
 pins += [("opin", f"AQ{i}") for i in range(3)] + [("opin", "WEQ")]
 pins += [("opin", f"RBL{i}") for i in range(bits)]
 pins += [("iopin", "VPWR"), ("iopin", "VGND")]
-for n, (kind, name) in enumerate(pins):
-    flip = " 0 1" if kind == "iopin" else " 0 0"
-    lines.append(f"C {{devices/{kind}.sym}} -1400 {-200 + 40 * n}{flip} {{name=p{n + 1} lab={name}}}")
+schematic = Schematic("mk/core_schematic.py", -1400, -200)
+schematic.pins(pins)
+sym = schematic.sym
 
-label = 0
-def sym(path, x, y, name, ports):
-    global label
-    lines.append(f"C {{{path}}} {x} {y} 0 0 {{name={name}}}")
-    for px, py, net in ports:
-        label += 1
-        flip = 0 if px <= 0 else 1
-        lines.append(f"C {{devices/lab_pin.sym}} {x + px} {y + py} 0 {flip} {{name=l{label} lab={net}}}")
+
 def tap(x, y, name):
     sym("inlat__tap_1/inlat__tap_1.sym", x, y, name, [(0, -50, "VPWR"), (0, 50, "VGND")])
 def flop(size, x, y, name, d, q):
@@ -52,4 +45,4 @@ for i in range(3):
 flop(2, 500, 900, "xenable", "WE", "WEQ")
 for i in range(3):
     tap(750, 300 * i, f"xtap_address{i}")
-print("\n".join(lines))
+print(schematic.text())

@@ -2,6 +2,8 @@
 # or with --symbol macro/inlat_rf8x8_word.sym
 import sys
 
+from schematic import Schematic
+
 bits = 8
 pins = [("ipin", "CLK"), ("ipin", "EN"), ("ipin", "SELB")]
 pins += [("ipin", f"D{i}") for i in range(bits)]
@@ -41,19 +43,9 @@ if sys.argv[1:] == ["--symbol"]:
     print("\n".join(lines + boxes + texts))
     sys.exit()
 
-lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
-         "T {written by mk/word_schematic.py} -400 -900 0 0 0.3 0.3 {}"]
-for n, (kind, name) in enumerate(pins):
-    flip = " 0 1" if kind == "iopin" else " 0 0"
-    lines.append(f"C {{devices/{kind}.sym}} -400 {-800 + 40 * n}{flip} {{name=p{n + 1} lab={name}}}")
-label = 0
-def sym(path, x, y, name, ports):
-    global label
-    lines.append(f"C {{{path}}} {x} {y} 0 0 {{name={name}}}")
-    for px, py, net in ports:
-        label += 1
-        flip = 0 if px <= 0 else 1
-        lines.append(f"C {{devices/lab_pin.sym}} {x + px} {y + py} 0 {flip} {{name=l{label} lab={net}}}")
+schematic = Schematic("mk/word_schematic.py", -400, -800)
+schematic.pins(pins)
+sym = schematic.sym
 def tap(x, name):
     sym("inlat__tap_1/inlat__tap_1.sym", x, 0, name, [(0, -50, "VPWR"), (0, 50, "VGND")])
 tap(0, "xtap0")
@@ -69,4 +61,4 @@ for i in range(bits):
     sym("inlat__rdrv_1/inlat__rdrv_1.sym", x + 300, 0, f"xread{i}",
         [(-80, -10, f"Q{i}"), (-80, 10, "SELB"), (0, -60, "VPWR"), (0, 60, "VGND"), (80, 0, f"Z{i}")])
     x += 600
-print("\n".join(lines))
+print(schematic.text())

@@ -2,7 +2,7 @@
 
 Inlat is a Tcl package that builds `inlat_rf8x8`, an 8-word by 8-bit register-file macro for SKY130 (sky130A, transistor level), from its own leaf cells. Every leaf has an xschem schematic, which is written first and is the source of truth, and a Magic Tcl script that draws the layout against it in the `inlat7t` row template (0.46 um sites, 2.38 um high). The package runs inside Magic.
 
-So far the template and the leaf cells `inlat__latch_1`, `inlat__rdrv_1`, `inlat__pgen_1`, `inlat__dfxtp_1`, `inlat__dfxtp_2` and `inlat__tap_1` are built, with the pulse bench of the pulse generator (`benches/pulse.sp`, measured by `benches/pulse.tcl`), the retention bench of the flops (`benches/retention.sp`, measured by `benches/retention.tcl`) and their clock-to-Q bench (`benches/flop.sp`). The tiler (`inlat/tiler.tcl`) builds the first level of the macro, one word row `inlat_rf8x8_word`, from its floorplan and schematic in `macro/`. The template deck (`inlat/template_deck.py`) checks the row template in the GDS of every leaf and row. The characteriser (`mk/characterise.tcl` with `inlat/characterise.tcl` and `inlat/measure.tcl`) writes the Liberty of these cells at tt, ss and ff to `lib/`, `mk/second_simulation.tcl` compares the Liberty figures that the sign-off does not simulate with decks of its own, and `mk/verilog.tcl` writes their Verilog models with specify delays to `verilog/`. The routed block `inlat_cells_block` (`block/`), two words of eight bits built from these cells, is placed and routed by OpenROAD (`block/route.tcl`), streamed to GDS by KLayout (`block/stream.py`) and timed by OpenSTA (`block/timing.tcl`). The other leaves, the core and the full macro with its benches and the datasheets that the specification asks for are not built yet. Each of them is an open row in `signoff/pending`.
+So far the template and the leaf cells `inlat__latch_1`, `inlat__rdrv_1`, `inlat__pgen_1`, `inlat__dfxtp_1`, `inlat__dfxtp_2` and `inlat__tap_1` are built, with the pulse bench of the pulse generator (`benches/pulse.sp`, measured by `benches/pulse.tcl`), the retention bench of the flops (`benches/retention.sp`, measured by `benches/retention.tcl`) and their clock-to-Q bench (`benches/flop.sp`). The tiler (`inlat/tiler.tcl`) builds the word row `inlat_rf8x8_word` and the core `inlat_rf8x8_core`, eight word rows under two rows of flops, from their floorplans and schematics in `macro/`, and the core bench (`benches/core.sp`, measured by `benches/core.tcl`) writes and reads back whole words on the extracted core. The template deck (`inlat/template_deck.py`) checks the row template in the GDS of every leaf and row. The characteriser (`mk/characterise.tcl` with `inlat/characterise.tcl` and `inlat/measure.tcl`) writes the Liberty of these cells at tt, ss and ff to `lib/`, `mk/second_simulation.tcl` compares the Liberty figures that the sign-off does not simulate with decks of its own, and `mk/verilog.tcl` writes their Verilog models with specify delays to `verilog/`. The routed block `inlat_cells_block` (`block/`), two words of eight bits built from these cells, is placed and routed by OpenROAD (`block/route.tcl`), streamed to GDS by KLayout (`block/stream.py`) and timed by OpenSTA (`block/timing.tcl`). The other leaves, the full macro with its benches and the datasheets that the specification asks for are not built yet. Each of them is an open row in `signoff/pending`.
 
 ## Requirements
 
