@@ -3,7 +3,7 @@ Design review
 
 Before any design work the plan was reviewed by reviewers who had no part in it, and every finding R1 to R10 and M1 to M5 was fixed in the plan.
 The cases C1 to C4 come from a second reading of the plan, the finding D1 from drawing the first leaves, and A1 from a review of the changed plan.
-The two minor points on tap distance and latch timing come from the review of the core, read-back and routed-block plan, and L1 from the second simulations of the library.
+The two minor points on tap distance and latch timing and the finding S4 come from the review of the core, read-back and routed-block plan, and L1 from the second simulations of the library.
 Their rules are written into the cell descriptions, and each stays on the pending list until the part that it concerns exists.
 The table keeps each failing case with its severity, its fix and the test or run that covers it.
 
@@ -65,7 +65,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - A 1,504-transistor proxy takes 7.3 s per 10 ns cycle, so a 288-cycle pattern bench runs about 35 min per corner, past the 30 min bench limit.
      - serious
      - One short deck per pattern at tt and ss, a short race bench at every corner, faults caught by cell benches, one ngspice run per arc and corner, and a CI budget of 60 min on 2 cores.
-     - Not built yet for the macro benches. ``.ci/run`` on a clean clone of d31ef46 under ``taskset -c 0,1`` took 1873 s, 1183 s of it the characterisation of the six cells at three corners. On a clean clone of 6d9bc31, with the routed block, it took 1226 s.
+     - Not built yet for the macro benches. ``.ci/run`` on a clean clone of d31ef46 under ``taskset -c 0,1`` took 1873 s, 1183 s of it the characterisation of the six cells at three corners. On a clean clone of 6d9bc31, with the routed block, it took 1226 s, and on one of c3e035c, with the second simulations, the core and its bench, 1960 s.
    * - M1, feedback survives ``load``
      - A feedback file saved after loading a second cell repeats the first cell's entries, so an explained warning can reappear under a cell that has no entry for it.
      - minor
@@ -136,3 +136,8 @@ The table keeps each failing case with its severity, its fix and the test or run
      - serious
      - Leakage is taken at a gmin of 1e-15 S, a state whose stored output is lost fails the run, and the two low-phase states with a stored 1 are held for 20 ns in a transient. The four high-phase states keep the settled figure, which is 2.5 to 5.2 times under the mean over a 300 ns stop, and stand on the pending list.
      - ``tests/second_leakage.test`` and the leakage cases of ``tests/characterise.test`` in ``make test``; figures in Characterisation, Second simulations
+   * - S4, core and pattern benches against the CI limit
+     - CI already took 1873 s on 2 cores, and a 1,368-transistor core at about 7 s per 10 ns cycle and a minute of loading would run about 420 s per corner for 48 cycles, before the macro's pattern, race and clock-stop benches.
+     - serious
+     - The core bench writes and reads all 48 cycles in one transient per corner, so the models load once, and gives way to the macro's pattern benches when they land. Every landing gives its CI time on 2 cores, and a time past 45 minutes is a listed miss.
+     - The core bench's deck ran 7 min 13 s at tt and 5 min 21 s at ss on the core of 40d57bf (Macro, Sign-off of the core), and its spec check 470 s in CI. ``.ci/run`` on a clean clone of c3e035c under ``taskset -c 0,1`` took 1960 s.
