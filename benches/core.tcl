@@ -10,15 +10,10 @@ proc read_plan {path} {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             vdd {
-                if {[llength $words] != 2} {
-                    fail "$path: unparsed line '$line'"
-                }
-                dict set plan vdd [number [lindex $words 1] $path]
+                dict set plan vdd [supply $path $line]
             }
             read {
-                if {[llength $words] != 5} {
-                    fail "$path: unparsed line '$line'"
-                }
+                fields $path $line 5
                 lassign $words - word value open close
                 if {![regexp {^[0-7]$} $word] || ![string is integer -strict $value]
                         || $value < 0 || $value > 255} {
@@ -39,9 +34,6 @@ proc read_plan {path} {
     if {![dict exists $plan vdd]} {
         fail "$path has no vdd line"
     }
-    if {[dict get $plan vdd] <= 0} {
-        fail "$path: supply [dict get $plan vdd] V is not positive"
-    }
     if {![llength [dict get $plan reads]]} {
         fail "$path holds no read"
     }
@@ -57,10 +49,7 @@ proc read_wave {path} {
     }
     set last -inf
     foreach line [read_lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 17} {
-            fail "$path: unparsed line '$line'"
-        }
+        set words [fields $path $line 17]
         set now [number [lindex $words 0] $path]
         if {$now < $last} {
             fail "$path: time runs back at $now s"

@@ -10,15 +10,10 @@ proc read_search {path} {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             vdd {
-                if {[llength $words] != 2} {
-                    fail "$path: unparsed line '$line'"
-                }
-                dict set search vdd [number [lindex $words 1] $path]
+                dict set search vdd [supply $path $line]
             }
             segment {
-                if {[llength $words] != 5} {
-                    fail "$path: unparsed line '$line'"
-                }
+                fields $path $line 5
                 lassign $words - name file start end
                 if {![regexp {^[A-Za-z0-9_.]+$} $file]} {
                     fail "$path: '$file' is no file of the run folder"
@@ -31,9 +26,7 @@ proc read_search {path} {
                 }
             }
             least_one - least_zero {
-                if {[llength $words] != 3} {
-                    fail "$path: unparsed line '$line'"
-                }
+                fields $path $line 3
                 set written [number [lindex $words 2] $path]
                 if {$written != 0 && $written != 1} {
                     fail "$path: '$line' has no written flag of 0 or 1"
@@ -55,9 +48,6 @@ proc read_search {path} {
             fail "$path has no segment $name"
         }
     }
-    if {[dict get $search vdd] <= 0} {
-        fail "$path: supply [dict get $search vdd] V is not positive"
-    }
     return $search
 }
 
@@ -70,10 +60,7 @@ proc read_wave {path} {
     set wpb {}
     set last -inf
     foreach line [read_lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 8} {
-            fail "$path: unparsed line '$line'"
-        }
+        set words [fields $path $line 8]
         set now [number [lindex $words 0] $path]
         if {$now < $last} {
             fail "$path: time runs back at $now s"

@@ -10,15 +10,10 @@ proc read_run {path} {
         set words [regexp -all -inline {\S+} $line]
         switch -- [lindex $words 0] {
             vdd {
-                if {[llength $words] != 2} {
-                    fail "$path: unparsed line '$line'"
-                }
-                dict set run vdd [number [lindex $words 1] $path]
+                dict set run vdd [supply $path $line]
             }
             stops {
-                if {[llength $words] != 3} {
-                    fail "$path: unparsed line '$line'"
-                }
+                fields $path $line 3
                 foreach key {short long} word [lrange $words 1 2] {
                     set count [number $word $path]
                     if {$count != int($count) || $count < 1} {
@@ -37,9 +32,6 @@ proc read_run {path} {
             fail "$path has no $name line"
         }
     }
-    if {[dict get $run vdd] <= 0} {
-        fail "$path: supply [dict get $run vdd] V is not positive"
-    }
     return $run
 }
 
@@ -55,10 +47,7 @@ proc read_wave {path} {
     }
     set last -inf
     foreach line [read_lines $path] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != $width} {
-            fail "$path: unparsed line '$line'"
-        }
+        set words [fields $path $line $width]
         set now [number [lindex $words 0] $path]
         if {$now < $last} {
             fail "$path: time runs back at $now s"

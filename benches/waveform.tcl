@@ -75,3 +75,21 @@ proc value_at {time values t} {
 proc ns {t} {
     return [format %.3f [expr {$t * 1e9}]]
 }
+
+# a line of a run file, which must hold count words
+proc fields {path line count} {
+    set words [regexp -all -inline {\S+} $line]
+    if {[llength $words] != $count} {
+        fail "$path: unparsed line '$line'"
+    }
+    return $words
+}
+
+# the supply of a run file's vdd line
+proc supply {path line} {
+    set value [number [lindex [fields $path $line 2] 1] $path]
+    if {$value <= 0} {
+        fail "$path: supply $value V is not positive"
+    }
+    return $value
+}

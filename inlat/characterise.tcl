@@ -114,6 +114,9 @@ proc inlat::characterise::read_cell {path} {
         }
     }
     if {[dict exists $body stops]} {
+        if {![dict exists $body latch] && ![dict exists $body ff]} {
+            fail "$path: stops are for a latch or flop, which holds a state"
+        }
         set states {}
         if {[dict exists $body leakage]} {
             foreach state [dict get $body leakage] {

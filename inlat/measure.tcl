@@ -647,29 +647,28 @@ proc inlat::characterise::static_deck {cell corner {nodes {}}} {
             lappend lines {*}[transient $end 10p {50p 20p 7p}]
             lappend lines "meas tran leak$count avg i(v_VPWR) from=[number [expr {$end - $average * 1e-9}]] to=[number $end]"
             lappend lines "meas tran level$count find v($stored) at=[number $end]"
-            lappend lines [echo 0 0 [list leak$count level$count]]
-            lappend names leak$count level$count
-            lappend measures [list leakage $when [stored_level $cell $when $levels]]
-            incr count
-            continue
-        }
-        # the inputs alone do not decide a stored state, so the state is
-        # reached in a transient and the operating point starts from every
-        # node's level at its end
-        if {$stored ne ""} {
-            set reach [expr {([llength $sequence] + 1) * $phase_time}]
-            lappend lines {*}[sources $cell [phase_plan $cell $sequence $ramp $phase_time] $vdd $reach]
-            lappend lines {*}[transient $reach]
-            set index 0
-            foreach name $starts {
-                lappend lines "let start$index = v($name)\[length(v($name)) - 1\]" "alterparam start$index = \$&start$index"
-                incr index
+        } else {
+            # the inputs alone do not decide a stored state, so the state is
+            # reached in a transient and the operating point starts from
+            # every node's level at its end
+            if {$stored ne ""} {
+                set reach [expr {([llength $sequence] + 1) * $phase_time}]
+                lappend lines {*}[sources $cell [phase_plan $cell $sequence $ramp $phase_time] $vdd $reach]
+                lappend lines {*}[transient $reach]
+                set index 0
+                foreach name $starts {
+                    lappend lines "let start$index = v($name)\[length(v($name)) - 1\]" "alterparam start$index = \$&start$index"
+                    incr index
+                }
+                lappend lines "reset" "option gmin=1e-15"
             }
-            lappend lines "reset" "option gmin=1e-15"
+            lappend lines {*}[sources $cell $plan $vdd 1e-9] "op" "let leak$count = i(v_VPWR)"
+            if {$stored ne ""} {
+                lappend lines "let level$count = v($stored)"
+            }
         }
-        lappend lines {*}[sources $cell $plan $vdd 1e-9] "op" "let leak$count = i(v_VPWR)"
         if {$stored ne ""} {
-            lappend lines "let level$count = v($stored)" [echo 0 0 [list leak$count level$count]]
+            lappend lines [echo 0 0 [list leak$count level$count]]
             lappend names leak$count level$count
             lappend measures [list leakage $when [stored_level $cell $when $levels]]
         } else {

@@ -20,6 +20,11 @@ proc inlat::second::number {value what} {
     return $value
 }
 
+# a figure for a deck
+proc inlat::second::decimal {value} {
+    return [format %.6g $value]
+}
+
 # a timing table's entry at zero-based index positions {row column}
 proc inlat::second::timing_entry {library cell pin related type table positions} {
     return [inlat::verilog::entry $library $cell $pin $related $type $table $positions]

@@ -48,13 +48,13 @@ proc inlat::second::disable::deck {corner netlist ramp load} {
         lappend lines "v_${level}_A ${level}_A 0 $data" "v_${level}_Z ${level}_Z 0 $held" "c_${level}_Z ${level}_Z 0 $load" \
             "x_$level $nets $cell"
     }
-    lappend lines .control "tran 1p [format %.6g $stop] 0 2p"
+    lappend lines .control "tran 1p [inlat::second::decimal $stop] 0 2p"
     foreach level {low high} {
         lappend lines "let ${level}_current = abs(i(v_${level}_Z))" \
-            "meas tran ${level}_held avg ${level}_current from=[format %.6g [expr {$start - 0.3e-9}]] to=[format %.6g $start]" \
+            "meas tran ${level}_held avg ${level}_current from=[inlat::second::decimal [expr {$start - 0.3e-9}]] to=[inlat::second::decimal $start]" \
             "let ${level}_level = $current_share * ${level}_held" \
-            "meas tran ${level}_off when ${level}_current=${level}_level fall=1 td=[format %.6g $start]" \
-            "let ${level}_delay = ${level}_off - [format %.6g $middle]" \
+            "meas tran ${level}_off when ${level}_current=${level}_level fall=1 td=[inlat::second::decimal $start]" \
+            "let ${level}_delay = ${level}_off - [inlat::second::decimal $middle]" \
             "echo \"figure ${level}_held \$&${level}_held\"" "echo \"figure ${level}_delay \$&${level}_delay\""
     }
     lappend lines .endc .end

@@ -63,28 +63,28 @@ proc inlat::second::leakage::deck {corner netlist} {
         lappend lines "v_VPWR_$index VPWR_$index 0 $vdd" "v_CLK_$index CLK_$index 0 pwl([join $clock_points])" \
             "v_D_$index D_$index 0 pwl([join $data_points])" "c_Q_$index Q_$index 0 1f" "x_$index $nets $cell"
         lappend measures \
-            "meas tran current_$index avg i(v_VPWR_$index) from=[format %.6g [expr {$finish - $average * 1e-9}]] to=[format %.6g $finish]" \
+            "meas tran current_$index avg i(v_VPWR_$index) from=[inlat::second::decimal [expr {$finish - $average * 1e-9}]] to=[inlat::second::decimal $finish]" \
             "let power_$index = -current_$index * $vdd" \
-            "meas tran output_$index find v(Q_$index) at=[format %.6g $finish]" \
-            "meas tran first_$index find v(x_$index.first) at=[format %.6g $finish]" \
-            "meas tran second_$index find v(x_$index.second) at=[format %.6g $finish]"
+            "meas tran output_$index find v(Q_$index) at=[inlat::second::decimal $finish]" \
+            "meas tran first_$index find v(x_$index.first) at=[inlat::second::decimal $finish]" \
+            "meas tran second_$index find v(x_$index.second) at=[inlat::second::decimal $finish]"
         foreach figure {power output first second} {
             lappend measures "echo \"figure ${figure}_$index \$&${figure}_$index\""
         }
         incr index
     }
-    lappend lines .control "tran 10p [format %.6g [expr {$end + 1e-9}]] 0 50p" {*}$measures .endc .end
+    lappend lines .control "tran 10p [inlat::second::decimal [expr {$end + 1e-9}]] 0 50p" {*}$measures .endc .end
     return [join $lines \n]\n
 }
 
 proc inlat::second::leakage::edge_start {time} {
     variable ramp
-    return [format %.6g [expr {$time - $ramp / 2.0}]]
+    return [inlat::second::decimal [expr {$time - $ramp / 2.0}]]
 }
 
 proc inlat::second::leakage::edge_end {time} {
     variable ramp
-    return [format %.6g [expr {$time + $ramp / 2.0}]]
+    return [inlat::second::decimal [expr {$time + $ramp / 2.0}]]
 }
 
 # the library gives nW

@@ -38,10 +38,6 @@ proc inlat::second::pulse::judge {stated measured} {
     return [inlat::second::by_share $stated $measured $share $floor]
 }
 
-proc inlat::second::pulse::decimal {value} {
-    return [format %.6g $value]
-}
-
 # the deck: CLK falls once after a long high phase, EN is high throughout,
 # and WP and WPB carry the same load
 proc inlat::second::pulse::deck {corner netlist ramp load} {
@@ -49,12 +45,12 @@ proc inlat::second::pulse::deck {corner netlist ramp load} {
     variable lead
     variable tail
     set vdd [dict get $corner vdd]
-    set half [decimal [expr {$vdd / 2.0}]]
-    set low [decimal [expr {0.2 * $vdd}]]
-    set high [decimal [expr {0.8 * $vdd}]]
-    set start [decimal $lead]
-    set end [decimal [expr {$lead + $ramp}]]
-    set stop [decimal [expr {$lead + $ramp + $tail}]]
+    set half [inlat::second::decimal [expr {$vdd / 2.0}]]
+    set low [inlat::second::decimal [expr {0.2 * $vdd}]]
+    set high [inlat::second::decimal [expr {0.8 * $vdd}]]
+    set start [inlat::second::decimal $lead]
+    set end [inlat::second::decimal [expr {$lead + $ramp}]]
+    set stop [inlat::second::decimal [expr {$lead + $ramp + $tail}]]
 
     set lines [list [inlat::second::head "second simulation of the write pulse of $cell" $corner $netlist]]
     lappend lines "v_CLK CLK 0 pwl(0 $vdd $start $vdd $end 0 $stop 0)" "v_EN EN 0 $vdd" \
@@ -128,7 +124,7 @@ proc inlat::second::pulse::compare {root library corner_name corner folder} {
     # a straight ramp whose 20 to 80% part lasts the slew
     set ramp [expr {$slew / 0.6 * 1e-9}]
     set netlist [file join $root build extracted $cell.spice]
-    set output [inlat::second::simulate $folder [deck $corner $netlist $ramp [decimal [expr {$load * 1e-12}]]]]
+    set output [inlat::second::simulate $folder [deck $corner $netlist $ramp [inlat::second::decimal [expr {$load * 1e-12}]]]]
     set measured [inlat::second::figures $output [names] $what]
 
     # a whole pulse on both outputs, each resting at its rail before it
@@ -138,7 +134,7 @@ proc inlat::second::pulse::compare {root library corner_name corner folder} {
                                         wpb_trough <= $margin wpb_rest >= [expr {$vdd - $margin}]] {
         set value [dict get $measured $name]
         if {![::tcl::mathop::$relation $value $limit]} {
-            inlat::second::fail "$what: $name is $value V, not $relation [decimal $limit] V"
+            inlat::second::fail "$what: $name is $value V, not $relation [inlat::second::decimal $limit] V"
         }
     }
 

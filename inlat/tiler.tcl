@@ -14,7 +14,6 @@ namespace eval inlat::tiler {
     variable width 0
     variable pads {}
     variable claims {}
-    variable labelled {}
 }
 
 # size and li1 pin squares of a leaf, from its .mag
@@ -239,7 +238,6 @@ proc inlat::tiler::begin {name floorplan} {
     variable rows
     variable pads {}
     variable claims {}
-    variable labelled [dict create]
     namespace upvar ::inlat::template height height
     set build $::inlat::layout::build
     set folder [file join $build mag]
@@ -392,20 +390,12 @@ proc inlat::tiler::drop {net instance name} {
 # via stack from a leaf pin to a met2 bitline that runs to the top edge,
 # labelled there; the via1 pad lies with its short side vertical
 proc inlat::tiler::bitline {net instance name {class input}} {
-    variable pads
     variable track_width
     namespace upvar ::inlat::template height height
-    lassign [pin $instance $name] x y
-    set row [row_of $y]
-    inlat::layout::contact mcon $x $y
-    inlat::layout::paint metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    # magic draws via1 with its 0.055 um border, so the cut is 0.15 um
-    inlat::layout::paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    inlat::layout::paint metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    lassign [stack $net $instance $name] x y
+    vertical $net $x $y $height
     set half [expr {$track_width / 2.0}]
-    inlat::layout::paint metal2 [expr {$x - $half}] $y [expr {$x + $half}] $height
     inlat::layout::port $net [expr {$x - $half}] [expr {$height - 0.14}] [expr {$x + $half}] $height metal2 $class signal
-    lappend pads [list $net $row $x 0.16]
     return [list $x $y]
 }
 
@@ -448,23 +438,18 @@ proc inlat::tiler::draw {layer net x0 y0 x1 y1} {
 # a leaf pin taken up to met2: mcon, met1 pad, via1 and met2 pad, the via1
 # pad with its short side vertical
 proc inlat::tiler::stack {net instance name} {
-    variable pads
     lassign [pin $instance $name] x y
-    set row [row_of $y]
-    draw metal2 $net [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     inlat::layout::contact mcon $x $y
-    inlat::layout::paint metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    # magic draws via1 with its 0.055 um border, so the cut is 0.15 um
-    inlat::layout::paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    lappend pads [list $net $row $x 0.16]
+    via1 $net $x $y
     return [list $x $y]
 }
 
-# met1 to met2 onto a met1 wire of a tiled row
+# met1 to met2 on a track
 proc inlat::tiler::via1 {net x y} {
     variable pads
     draw metal2 $net [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     inlat::layout::paint metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    # magic draws via1 with its 0.055 um border, so the cut is 0.15 um
     inlat::layout::paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     lappend pads [list $net [row_of $y] $x 0.16]
 }
@@ -569,7 +554,6 @@ proc inlat::tiler::side_pin {net y {class input}} {
 
 # rails of every row across the full width, and the stripes' pin labels
 proc inlat::tiler::finish_rows {stripes} {
-    variable cell
     variable rows
     variable width
     variable pads
@@ -579,23 +563,29 @@ proc inlat::tiler::finish_rows {stripes} {
     foreach {y net} [rails $rows] {
         inlat::layout::paint metal1 0 [expr {$y - $half}] $width [expr {$y + $half}]
     }
+    # one label a net, on its first stripe; the rails join the others
     set top [height]
+    set labelled {}
     foreach {net x stripe_half} $stripes {
-        if {$net in [dict keys $inlat::tiler::labelled]} {
+        if {$net in $labelled} {
             continue
         }
         set use [expr {$net eq "VPWR" ? "power" : "ground"}]
         inlat::layout::port $net [expr {$x - $stripe_half}] [expr {$top - 0.4}] [expr {$x + $stripe_half}] $top metal4 inout $use
-        dict set inlat::tiler::labelled $net 1
+        lappend labelled $net
     }
+    save $top
+}
+
+proc inlat::tiler::save {top} {
+    variable cell
+    variable width
     magic::select clear
     magic::property FIXED_BBOX 0 0 [inlat::layout::lambda $width] [inlat::layout::lambda $top]
-    set folder [file join $::inlat::layout::build mag]
-    magic::save [file join $folder $cell.mag]
+    magic::save [file join $::inlat::layout::build mag $cell.mag]
 }
 
 proc inlat::tiler::finish {} {
-    variable cell
     variable width
     variable pads
     namespace upvar ::inlat::template height height rail_width rail
@@ -608,9 +598,5 @@ proc inlat::tiler::finish {} {
     # rail labels at the left end, clear of the bitline labels on the top edge
     inlat::layout::port VGND 0 -$half 0.14 $half metal1 inout ground
     inlat::layout::port VPWR 0 [expr {$height - $half}] 0.14 [expr {$height + $half}] metal1 inout power
-
-    magic::select clear
-    magic::property FIXED_BBOX 0 0 [inlat::layout::lambda $width] [inlat::layout::lambda $height]
-    set folder [file join $::inlat::layout::build mag]
-    magic::save [file join $folder $cell.mag]
+    save $height
 }

@@ -135,6 +135,9 @@ test characterise-cell-arc "an unknown arc kind fails" -body {
 test characterise-stop-state "a stop of a state that is not listed fails" -body {
     inlat::characterise::read_cell [file join $cases stop_unknown_state.cell]
 } -returnCodes error -match glob -result {*stop_unknown_state.cell: stop of 'CLK&D&Q', which is no leakage state}
+test characterise-stop-no-state "a stop on a cell that holds no state fails" -body {
+    inlat::characterise::read_cell [file join $cases stop_no_state.cell]
+} -returnCodes error -match glob -result {*stop_no_state.cell: stops are for a latch or flop, which holds a state}
 test characterise-stop-average "an average longer than its stop fails" -body {
     inlat::characterise::read_cell [file join $cases stop_long_average.cell]
 } -returnCodes error -match glob -result {*stop_long_average.cell: stop of '!CLK&!D&Q' is not a length and a shorter average in ns}
