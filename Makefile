@@ -15,10 +15,10 @@ LIB := $(CORNERS:%=build/lib/inlat__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := mk/characterise.tcl inlat/characterise.tcl inlat/measure.tcl inlat/liberty.tcl inlat/template.tcl
 
-.PHONY: all macro gds lib verilog block second test tests deck signoff clean
+.PHONY: all macro gds readback lib verilog block second test tests deck audits digest-audit label-audit read-scan signoff clean
 .DELETE_ON_ERROR:
 
-all: $(SPICE) $(MAG) $(LEF) macro gds lib verilog block
+all: $(SPICE) $(MAG) $(LEF) macro gds readback lib verilog block
 
 macro: $(MACROS:%=build/mag/%.mag)
 
@@ -58,6 +58,39 @@ $(GDS) &: mk/gds.tcl $(MAG) $(MACROS:%=build/mag/%.mag) $(PACKAGE)
 	INLAT_LEAVES="$(CELLS)" INLAT_ROWS="$(MACROS)" $(MAGIC) $< </dev/null >build/log/gds.magic 2>&1
 	@for file in $(GDS); do if grep -q "^Error\|^Usage" build/log/gds.magic || [ ! -f $$file ]; then \
 	  tail -20 build/log/gds.magic; rm -f $(GDS); exit 1; fi; done
+
+# read-back of the core: its GDS with contacts as via cells and a leaf
+# library GDS, read in that order into a fresh magic; the sign-off judges the
+# cells saved under build/readback, and each audit is a target of its own
+READBACK := build/readback
+READBACK_GDS := $(READBACK)/inlat_leaves.gds $(READBACK)/inlat_rf8x8_core.gds
+VIA_CELLS := $$$$*$$$$
+
+readback: $(READBACK)/inlat_rf8x8_core.mag
+
+$(READBACK_GDS) &: mk/stream.tcl $(MAG) $(MACROS:%=build/mag/%.mag) $(PACKAGE)
+	mkdir -p build/log && rm -f $(READBACK_GDS)
+	INLAT_TOP=inlat_rf8x8_core INLAT_LEAVES="$(CELLS)" $(MAGIC) $< </dev/null >build/log/stream.magic 2>&1
+	@for file in $(READBACK_GDS); do if grep -q "^Error\|^Usage" build/log/stream.magic || [ ! -f $$file ]; then \
+	  tail -20 build/log/stream.magic; rm -f $(READBACK_GDS); exit 1; fi; done
+
+# the read finishes whatever it meets, so that every check sees its result
+$(READBACK)/inlat_rf8x8_core.mag: mk/readback.tcl $(READBACK_GDS)
+	INLAT_READ="$(READBACK_GDS)" INLAT_TOP=inlat_rf8x8_core INLAT_FOLDER=$(READBACK) INLAT_FLATGLOB='$(VIA_CELLS)' \
+	  $(MAGIC) $< </dev/null >$(READBACK)/read.log 2>&1
+	@if ! grep -q "^readback finished" $(READBACK)/read.log || [ ! -f $@ ]; then tail -20 $(READBACK)/read.log; exit 1; fi
+
+audits: digest-audit label-audit read-scan
+
+digest-audit: $(READBACK_GDS)
+	$(PYTHON) inlat/gds_audit.py digest --list $(READBACK)/digests $^
+
+label-audit: $(READBACK)/inlat_leaves.gds
+	$(PYTHON) inlat/gds_audit.py labels --symbols cells --skip '$(VIA_CELLS)' $<
+
+read-scan: $(READBACK)/inlat_rf8x8_core.mag
+	$(PYTHON) inlat/gds_audit.py scan --log $(READBACK)/read.log --folder $(READBACK) --top inlat_rf8x8_core \
+	  --rows inlat_rf8x8_word --leaves $(CELLS)
 
 # characterisation of the netlists that signoff extract writes
 $(EXTRACTED) &: $(MAG) $(SPICE) signoff/inlat_cells.toml
@@ -99,7 +132,7 @@ build/block/timing.log: block/timing.tcl block/views.tcl $(BLOCK).odb lib/inlat_
 second: $(EXTRACTED)
 	tclsh mk/second_simulation.tcl
 
-test: tests deck signoff
+test: tests deck audits signoff
 
 tests: all
 	tclsh tests/all.tcl

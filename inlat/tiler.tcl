@@ -600,3 +600,29 @@ proc inlat::tiler::finish {} {
     inlat::layout::port VPWR 0 [expr {$height - $half}] 0.14 [expr {$height + $half}] metal1 inout power
     save $height
 }
+
+# GDS of a tiled cell with its contacts as via cells, as a drawing tool
+# writes it, and its leaves as a library of their own beside it; the holder
+# cell of the library is left out of its GDS
+proc inlat::tiler::stream {top leaves folder} {
+    file mkdir $folder
+    set contacts [magic::gds contacts]
+    magic::gds contacts yes
+    magic::load $top
+    magic::gds write [file join $folder $top.gds]
+
+    set library inlat_leaves
+    magic::cellname create $library
+    magic::load $library
+    set x 0
+    foreach leaf $leaves {
+        magic::box values ${x}um 0um ${x}um 0um
+        magic::getcell $leaf child 0 0 parent ${x}um 0um
+        set x [expr {$x + 20}]
+    }
+    magic::select clear
+    magic::gds library true
+    magic::gds write [file join $folder $library.gds]
+    magic::gds library false
+    magic::gds contacts $contacts
+}
