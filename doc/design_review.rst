@@ -3,7 +3,7 @@ Design review
 
 Before any design work the plan was reviewed by reviewers who had no part in it, and every finding R1 to R10 and M1 to M5 was fixed in the plan.
 The cases C1 to C4 come from a second reading of the plan, the finding D1 from drawing the first leaves, and A1 from a review of the changed plan.
-The two minor points on tap distance and latch timing and the finding S4 come from the review of the core, read-back and routed-block plan, and L1 from the second simulations of the library.
+The two minor points on tap distance and latch timing and the findings S1, S3 and S4 come from the review of the core, read-back and routed-block plan, and L1 from the second simulations of the library.
 Their rules are written into the cell descriptions, and each stays on the pending list until the part that it concerns exists.
 The table keeps each failing case with its severity, its fix and the test or run that covers it.
 
@@ -30,7 +30,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - ``flatten -dotoplabels`` keeps only the top cell's labels, so a stray label in a leaf never reaches the flat netlist and the planned fault is never caught.
      - serious
      - The fault plants a port label on an inner net, which the leaf's LVS and the hierarchical against schematic comparison catch. A label audit checks that every label in a leaf is a port of its xschem symbol.
-     - Not built yet (fault leaf_label and the label audit of the tiler)
+     - Label audit: ``make label-audit`` on the leaf library of the read-back, with its cases in ``tests/readback.test`` (Macro, Read-back). Fault leaf_label: not built yet.
    * - R4, capacitance nets cannot be paired
      - After ``flatten -dotoplabels`` only the 23 macro pins keep their names, so pairing by name gives hundreds of misses or compares only 23 nets.
      - serious
@@ -45,7 +45,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - Magic holds one cell per name and writes contacts inline, so a GDS that it writes never shows two contents under one name, and ``gds noduplicates`` does nothing in a fresh session.
      - serious
      - GDS is written with ``gds contacts yes`` and a separate leaf library. Every structure of every input file is digested before the read, and two contents under one name or a duplicate message from Magic fails.
-     - Not built yet (tiler read-back tests and fault duplicate_gds_name)
+     - Fault duplicate_gds_name writes a copy of inlat__rdrv_1 under the name inlat__latch_1 ahead of the true latch in the leaf library GDS. Its entry duplicate_gds_name fails ``make digest-audit`` with "inlat__latch_1 has two contents". The entries duplicate_gds_name_lvs and duplicate_gds_name_scan rerun the read-back, which keeps the foreign cell, and fail the core's lvs (624 nfets in the layout against 688) and ``make read-scan`` (Magic's "Ignoring duplicate definition"), all three in ``signoff run signoff/inlat_rf8x8.toml --only faults`` at 90bfdcd. The audits' own cases are in ``tests/readback.test`` (Macro, Read-back).
    * - R7, macro supplies off the block grid
      - The stock sky130hd power grid connects a macro only on met4 and met5, so met3 supply stripes float, and a macro 21 to 24 um tall can sit between met5 straps on a 27.2 um pitch.
      - serious
@@ -136,6 +136,16 @@ The table keeps each failing case with its severity, its fix and the test or run
      - serious
      - Leakage is taken at a gmin of 1e-15 S, a state whose stored output is lost fails the run, and the two low-phase states with a stored 1 are held for 20 ns in a transient. The four high-phase states keep the settled figure, which is 2.5 to 5.2 times under the mean over a 300 ns stop, and stand on the pending list.
      - ``tests/second_leakage.test`` and the leakage cases of ``tests/characterise.test`` in ``make test``; figures in Characterisation, Second simulations
+   * - S1, audits stop the flow before the faulted checks
+     - If the digest audit stopped ``make``, the duplicate-name fault would leave no new read-back, so lvs would judge the old clean layout or the build would fail, which counts as no catch. A label audit in the build would stop the label fault in the same way, before the hierarchical comparison runs.
+     - serious
+     - The read-back always finishes and saves, because Magic keeps the first definition of a name. The digest audit, the label audit and the scan of the read are separate targets, and each fault has one entry for each check that it must fail.
+     - Duplicate-name part: the entries duplicate_gds_name (``make digest-audit``), duplicate_gds_name_lvs (the core's lvs on the read-back) and duplicate_gds_name_scan (``make read-scan``), all caught in ``signoff run signoff/inlat_rf8x8.toml --only faults`` at 90bfdcd, and the case readback-read-duplicate in ``tests/readback.test``, in which a library with two leaves of one name is read to the end and fails the scan. Label part: not built yet (fault leaf_label, with the extraction study).
+   * - S3, via cells in the GDS that the deck and the block read
+     - With ``gds contacts yes`` every leaf holds arrays of via cells, so the template deck would check each via cell as a leaf and each leaf as a row, and the routed block's stream takes the same files.
+     - serious
+     - ``build/gds`` stays without via cells. The read-back pair is written apart under ``build/readback``.
+     - ``make deck`` on ``build/gds``, clean at 90bfdcd, and the routed check of ``signoff run signoff/inlat_cells.toml`` in ``make test``, whose stream reads the same ``build/gds``.
    * - S4, core and pattern benches against the CI limit
      - CI already took 1873 s on 2 cores, and a 1,368-transistor core at about 7 s per 10 ns cycle and a minute of loading would run about 420 s per corner for 48 cycles, before the macro's pattern, race and clock-stop benches.
      - serious

@@ -287,15 +287,75 @@ The cases are in ``tests/tiler.test``.
 The template deck checks each flop row as a row of leaves, and a word row placed whole in the core as the cell that it checks on its own.
 A row cell that holds cells that hold cells is still refused (``tests/deck.test``).
 
+Read-back
+~~~~~~~~~
+
+The sign-off judges the core as it comes back from GDS, the way a macro drawn in KLayout reaches Magic, and not as the tiler drew it.
+``make readback`` runs ``inlat::tiler::stream`` (from ``mk/stream.tcl``), which writes the core's GDS with ``gds contacts yes``, so that every contact arrives as a via cell, and the six leaves as a leaf library GDS of their own, ``build/readback/inlat_leaves.gds``.
+``build/gds`` keeps GDS without via cells, because the template deck would take every via cell for a leaf and every leaf for a row, and the routed block's stream reads the same files.
+
+A fresh Magic (``mk/readback.tcl``) then sets ``gds flatglob`` on ``$$*$$``, the names that Magic gives its via cells, ``gds noduplicates true`` and ``gds ordering`` off.
+It reads the leaf library and then the core, and saves the core and every cell under it as ``.mag`` in ``build/readback``, which ``signoff/inlat_rf8x8.toml`` names as its layouts and subcell path.
+Magic flattens a cell by ``flatglob`` only where the cell is new to the read, so the core's own via cells would stay as instances once the leaf library has defined them.
+The read-back therefore deletes every via cell that no cell uses before it reads the next file.
+The core's GDS carries a copy of each leaf, which ``noduplicates`` skips with a note, and the digest audit shows that each skipped copy equals the one kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout
+     - Structures or cells
+     - Via cells
+     - References to via cells
+   * - Leaf library GDS
+     - 15
+     - 9
+     - 247
+   * - Core GDS
+     - 17 (9 via cells, 6 leaves, the word row and the core)
+     - 9
+     - 511
+   * - Read-back in ``build/readback``
+     - 8 (6 leaves, the word row and the core)
+     - 0
+     - 0
+
+On 90bfdcd, ``make readback`` takes 1.1 s on eight cores, 0.4 s of it the read, and each audit 0.1 s or less.
+Three audits judge the read-back, each a target of its own.
+The read always finishes and saves its result, because Magic keeps the first definition of a name, so a fault reaches every check that it must fail, and ``make test`` runs all three after the tests and the template deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Target
+     - Check
+   * - ``digest-audit``
+     - Lists every structure of both files with a digest of its shapes by layer, its labels and its references in ``build/readback/digests``, with the elements sorted and every polygon taken from its lowest point in one direction, so that the order of writing does not count. It fails on a name that carries two different contents, naming the name and both places.
+   * - ``label-audit``
+     - Every label of a leaf in the leaf library must be a port of the leaf's xschem symbol (``cells/LEAF/LEAF.sym``). A label that is not, or a leaf with no symbol, fails with the leaf, the text, its layer and its place.
+   * - ``read-scan``
+     - The read's log must show the settings and the end of the read. Any message of a name already defined, a duplicate or an error fails, as does the note of a skipped copy of anything but a leaf. Every saved cell must be a leaf, the word row or the core, and every cell that one uses must be saved, so no via cell may survive.
+
+``inlat/gds_audit.py`` holds the three audits, which read GDS with their own record reader, so that a file with two structures of one name is read as written.
+A missing file, a file that is not GDS and a file cut short each fail with a message that names the file.
+``tests/readback.test`` (25 cases) writes small GDS from the text cases in ``tests/cases/readback`` with ``tests/gds_case.py`` at test time and runs the audits and a read-back in Magic on them: one name with the same contents in two files in both orders, with different contents in both orders, a shape moved by one database unit, two contents in one file, a label that is a port and one that is not, a leaf with no symbol, a via cell that a pattern does not match, a library with two leaves of one name, and logs of a read that did not finish, ran under ``gds ordering`` or skipped the core.
+
 Sign-off of the core
 ~~~~~~~~~~~~~~~~~~~~
 
 ``signoff run signoff/inlat_rf8x8.toml --only drc,lvs,pex`` on the core of 40d57bf passes drc (Magic's full rules and the kit's KLayout deck), lvs against the netlist of ``macro/inlat_rf8x8_core.sch`` (1,368 transistors) and pex.
-The hvtp_twin_core fault applies the latch's hvtp patch of the cells configuration, rebuilds the core from the patched latch and must fail the core's lvs, which it does in ``signoff run --only faults``.
+Since 90bfdcd the configuration judges the read-back word row and core (Read-back).
+On that commit drc, lvs and pex pass on them, and pex gives the same wiring capacitance as on the drawn layouts, 685.65 fF for the core and 75.667 fF for the word row.
+The hvtp_twin_core fault applies the latch's hvtp patch of the cells configuration, rebuilds the core from the patched latch, writes and reads it back, and must fail the core's lvs.
+The duplicate_gds_name fault writes a copy of inlat__rdrv_1 under the name inlat__latch_1 ahead of the true latch in the leaf library GDS.
+It must fail the digest audit, and after a new read-back, which keeps the foreign cell, the core's lvs (624 nfets in the layout against 688) and the scan (Magic's "Ignoring duplicate definition").
+All four entries are caught in ``signoff run --only faults`` on 90bfdcd.
 ``make deck`` runs the template deck on the core's GDS, clean.
 
 The core bench (Benches, Core bench) writes and reads back the walking one, the checkerboard and its inverse on the extracted core.
 The figures below are from ``signoff run signoff/inlat_rf8x8.toml --only spec`` on the core of 40d57bf, with both corners run side by side on eight cores.
+The whole run of ``signoff run signoff/inlat_rf8x8.toml`` on the read-back core of 90bfdcd gives the same errors and read times.
 
 .. list-table::
    :header-rows: 1
