@@ -15,7 +15,8 @@ LIB := $(CORNERS:%=build/lib/inlat__%.lib)
 VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := mk/characterise.tcl inlat/characterise.tcl inlat/measure.tcl inlat/liberty.tcl inlat/template.tcl
 
-.PHONY: all macro gds readback lib verilog block second test tests deck audits digest-audit label-audit read-scan signoff clean
+.PHONY: all macro gds readback lib verilog block second test tests deck audits digest-audit label-audit read-scan \
+  extraction study feedback-report hier-flat hier-schematic hier-flat-c hier-schematic-c signoff clean
 .DELETE_ON_ERROR:
 
 all: $(SPICE) $(MAG) $(LEF) macro gds readback lib verilog block
@@ -92,6 +93,38 @@ read-scan: $(READBACK)/inlat_rf8x8_core.mag
 	$(PYTHON) inlat/gds_audit.py scan --log $(READBACK)/read.log --folder $(READBACK) --top inlat_rf8x8_core \
 	  --rows inlat_rf8x8_word --leaves $(CELLS)
 
+# extraction study of the read-back core: hierarchical and flat netlists,
+# each cell's feedback, and netgen's comparisons, each a target of its own
+EXTRACTION := build/extraction
+KIT_NETGEN := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
+CORE_NETLISTS := $(foreach view,hier hier_c flat flat_c,$(EXTRACTION)/inlat_rf8x8_core_$(view).spice)
+
+extraction: $(CORE_NETLISTS)
+
+$(CORE_NETLISTS) &: mk/extraction.tcl $(READBACK)/inlat_rf8x8_core.mag
+	mkdir -p $(EXTRACTION) && rm -f $(CORE_NETLISTS)
+	INLAT_FOLDER=$(READBACK) INLAT_TOP=inlat_rf8x8_core INLAT_OUT=$(EXTRACTION) \
+	  $(MAGIC) $< </dev/null >$(EXTRACTION)/extraction.log 2>&1
+	@if ! grep -q "^extraction finished" $(EXTRACTION)/extraction.log; then \
+	  tail -20 $(EXTRACTION)/extraction.log; rm -f $(CORE_NETLISTS); exit 1; fi
+
+study: feedback-report hier-flat hier-schematic hier-flat-c hier-schematic-c
+
+feedback-report: $(CORE_NETLISTS) macro/feedback_explanations.txt
+	$(PYTHON) inlat/extraction.py feedback --folder $(EXTRACTION) --explanations macro/feedback_explanations.txt \
+	  --cells $(CELLS) $(MACROS) inlat_rf8x8_core_flat --report $(EXTRACTION)/feedback.txt --summary reports/extraction_feedback.txt
+
+# netgen's lvs of two netlists with a setup file, judged by its final result
+define compare
+$(1): $(2) $(4) $(5)
+	cd $(EXTRACTION) && netgen -batch lvs "$(abspath $(2)) inlat_rf8x8_core" "$(abspath $(4)) $(3)" $(abspath $(5)) $(1).out >$(1).log 2>&1
+	$(PYTHON) inlat/extraction.py netgen $(EXTRACTION)/$(1).out
+endef
+$(eval $(call compare,hier-flat,$(EXTRACTION)/inlat_rf8x8_core_hier.spice,inlat_rf8x8_core_flat,$(EXTRACTION)/inlat_rf8x8_core_flat.spice,$(KIT_NETGEN)))
+$(eval $(call compare,hier-schematic,$(EXTRACTION)/inlat_rf8x8_core_hier.spice,inlat_rf8x8_core,build/spice/inlat_rf8x8_core.spice,$(KIT_NETGEN)))
+$(eval $(call compare,hier-flat-c,$(EXTRACTION)/inlat_rf8x8_core_hier_c.spice,inlat_rf8x8_core_flat,$(EXTRACTION)/inlat_rf8x8_core_flat_c.spice,mk/netgen_parasitic.tcl))
+$(eval $(call compare,hier-schematic-c,$(EXTRACTION)/inlat_rf8x8_core_hier_c.spice,inlat_rf8x8_core,build/spice/inlat_rf8x8_core.spice,mk/netgen_parasitic.tcl))
+
 # characterisation of the netlists that signoff extract writes
 $(EXTRACTED) &: $(MAG) $(SPICE) signoff/inlat_cells.toml
 	signoff extract signoff/inlat_cells.toml
@@ -132,7 +165,7 @@ build/block/timing.log: block/timing.tcl block/views.tcl $(BLOCK).odb lib/inlat_
 second: $(EXTRACTED)
 	tclsh mk/second_simulation.tcl
 
-test: tests deck audits signoff
+test: tests deck audits study signoff
 
 tests: all
 	tclsh tests/all.tcl
