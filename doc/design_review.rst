@@ -3,7 +3,7 @@ Design review
 
 Before any design work the plan was reviewed by reviewers who had no part in it, and every finding R1 to R10 and M1 to M5 was fixed in the plan.
 The cases C1 to C4 come from a second reading of the plan, the finding D1 from drawing the first leaves, and A1 from a review of the changed plan.
-The two minor points on tap distance and latch timing and the findings S1, S3 and S4 come from the review of the core, read-back and routed-block plan, and L1 from the second simulations of the library.
+The two minor points on tap distance and latch timing and the findings S1 to S4 come from the review of the core, read-back and routed-block plan, and L1 from the second simulations of the library.
 Their rules are written into the cell descriptions, and each stays on the pending list until the part that it concerns exists.
 The table keeps each failing case with its severity, its fix and the test or run that covers it.
 
@@ -30,7 +30,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - ``flatten -dotoplabels`` keeps only the top cell's labels, so a stray label in a leaf never reaches the flat netlist and the planned fault is never caught.
      - serious
      - The fault plants a port label on an inner net, which the leaf's LVS and the hierarchical against schematic comparison catch. A label audit checks that every label in a leaf is a port of its xschem symbol.
-     - Label audit: ``make label-audit`` on the leaf library of the read-back, with its cases in ``tests/readback.test`` (Macro, Read-back). Fault leaf_label: not built yet.
+     - Fault leaf_label (a port label on the inner net inverse of inlat__latch_1) fails the leaf's lvs in ``signoff run signoff/inlat_cells.toml --only faults`` and ``make label-audit`` in ``signoff run signoff/inlat_rf8x8.toml --only faults``, both at 2dad885; the audit's cases are in ``tests/readback.test``. It passes the hierarchical against schematic comparison, because netgen flattens every leaf that has transistors before it matches (Macro, Extraction study), so that entry stands on the pending list as inlat_rf8x8:faults:leaf_label_hier, with body pins on the leaves as plan:miss:leaf_body_pins.
    * - R4, capacitance nets cannot be paired
      - After ``flatten -dotoplabels`` only the 23 macro pins keep their names, so pairing by name gives hundreds of misses or compares only 23 nets.
      - serious
@@ -70,7 +70,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - A feedback file saved after loading a second cell repeats the first cell's entries, so an explained warning can reappear under a cell that has no entry for it.
      - minor
      - ``feedback clear`` is run before each cell.
-     - Not built yet (per-cell feedback report of the extraction study)
+     - ``mk/extraction.tcl`` runs ``feedback clear`` before it extracts each cell and saves each cell's feedback to a file of its own; ``make feedback-report`` reads the nine files (no entry at 2dad885), with its cases in ``tests/extraction.test``.
    * - M2, pin rows 0 and 6 touch the li1 rails
      - A pin at y = 0.17 um or 2.21 um shorts to a supply rail.
      - minor
@@ -140,7 +140,12 @@ The table keeps each failing case with its severity, its fix and the test or run
      - If the digest audit stopped ``make``, the duplicate-name fault would leave no new read-back, so lvs would judge the old clean layout or the build would fail, which counts as no catch. A label audit in the build would stop the label fault in the same way, before the hierarchical comparison runs.
      - serious
      - The read-back always finishes and saves, because Magic keeps the first definition of a name. The digest audit, the label audit and the scan of the read are separate targets, and each fault has one entry for each check that it must fail.
-     - Duplicate-name part: the entries duplicate_gds_name (``make digest-audit``), duplicate_gds_name_lvs (the core's lvs on the read-back) and duplicate_gds_name_scan (``make read-scan``), all caught in ``signoff run signoff/inlat_rf8x8.toml --only faults`` at 90bfdcd, and the case readback-read-duplicate in ``tests/readback.test``, in which a library with two leaves of one name is read to the end and fails the scan. Label part: not built yet (fault leaf_label, with the extraction study).
+     - Duplicate-name part: the entries duplicate_gds_name (``make digest-audit``), duplicate_gds_name_lvs (the core's lvs on the read-back) and duplicate_gds_name_scan (``make read-scan``), all caught in ``signoff run signoff/inlat_rf8x8.toml --only faults`` at 90bfdcd, and the case readback-read-duplicate in ``tests/readback.test``, in which a library with two leaves of one name is read to the end and fails the scan. Label part: the label audit and the extraction are separate targets, so the leaf_label fault reaches both; its entries leaf_label_audit and leaf_label_hier each run their own target, and the first is caught (the second is not, see R3).
+   * - S2, parasitic netlists fail netgen on every clean build
+     - The core's hierarchical netlist holds about 6,000 plain capacitors and the xschem netlist none, and the kit's netgen setup ignores no capacitor, so the two can never match.
+     - serious
+     - netgen compares the parasitic netlists with a setup that sources the kit's file and ignores plain capacitors, so nothing is stripped by hand. Capacitance values belong to the capacitance study.
+     - ``make hier-flat-c`` and ``make hier-schematic-c`` with ``mk/netgen_parasitic.tcl`` match at 2dad885 (6,113 capacitors in the hierarchical netlist, 8,359 in the flat one), and the cases extraction-netgen-parasitic and extraction-netgen-parasitic-kit in ``tests/extraction.test`` show that the kit's setup alone fails where the parasitic setup matches. Magic ends the flat netlist's substrate capacitors with ``**FLOATING``, which netgen reads as a model, so the setup ignores that class too.
    * - S3, via cells in the GDS that the deck and the block read
      - With ``gds contacts yes`` every leaf holds arrays of via cells, so the template deck would check each via cell as a leaf and each leaf as a row, and the routed block's stream takes the same files.
      - serious

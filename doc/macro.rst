@@ -341,6 +341,79 @@ The read always finishes and saves its result, because Magic keeps the first def
 A missing file, a file that is not GDS and a file cut short each fail with a message that names the file.
 ``tests/readback.test`` (25 cases) writes small GDS from the text cases in ``tests/cases/readback`` with ``tests/gds_case.py`` at test time and runs the audits and a read-back in Magic on them: one name with the same contents in two files in both orders, with different contents in both orders, a shape moved by one database unit, two contents in one file, a label that is a port and one that is not, a leaf with no symbol, a via cell that a pattern does not match, a library with two leaves of one name, and logs of a read that did not finish, ran under ``gds ordering`` or skipped the core.
 
+Extraction study
+~~~~~~~~~~~~~~~~
+
+``make extraction`` runs ``mk/extraction.tcl`` in a fresh Magic on the read-back core.
+It extracts every cell alone, children before parents, and runs ``feedback clear`` before each cell, because feedback survives ``load``, and saves the cell's feedback to ``build/extraction/feedback/CELL.feedback``.
+It writes the hierarchical netlist of the core without and with plain capacitors, then flattens the core with ``flatten -dotoplabels`` into inlat_rf8x8_core_flat, extracts it with its own feedback and writes the flat pair, all four under ``build/extraction``.
+The netlists are in SPICE3 form, because netgen takes the ``$`` that starts Magic's inline comments in the ngspice form for a device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Transistors and instances
+     - Plain capacitors
+   * - ``inlat_rf8x8_core_hier.spice``
+     - 119 lines in 7 subcircuits
+     - 0
+   * - ``inlat_rf8x8_core_hier_c.spice``
+     - 119 lines in 7 subcircuits
+     - 6,113
+   * - ``inlat_rf8x8_core_flat.spice``
+     - 1,368 transistors
+     - 0
+   * - ``inlat_rf8x8_core_flat_c.spice``
+     - 1,368 transistors
+     - 8,359
+
+``make feedback-report`` (``inlat/extraction.py feedback``) reads the nine feedback files and writes one table to ``build/extraction/feedback.txt``, with a summary in ``reports/extraction_feedback.txt``.
+A "device missing 1 terminal" passes only where ``macro/feedback_explanations.txt`` names the cell, the device's type and its place in the cell's ``.ext`` file and gives a reason.
+Every other message that Magic gives as extraction feedback is an error, and a message or line that the parser does not know fails too, as does an explanation that matches no entry.
+On 2dad885, every one of the nine cells (the six leaves, the word row, the core and the flat core) has no feedback entry, and the file of explanations holds none.
+
+Four comparisons run netgen with a setup file and judge its final result, which must read "Circuits match uniquely." (``inlat/extraction.py netgen``).
+An output without a final result, any other result, or a missing output fails.
+The parasitic pairs use ``mk/netgen_parasitic.tcl``, which sources the kit's setup and ignores every plain capacitor, so that the parasitic netlists are compared with nothing stripped from them.
+The kit's setup alone fails them with "Top level cell failed pin matching", because the xschem netlist holds no capacitor.
+The flat netlist against the xschem netlist is the lvs of the sign-off on the read-back core, and is not repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 20 20
+
+   * - Target
+     - Netlists compared
+     - Setup
+     - Result
+   * - ``hier-flat``
+     - hierarchical against flat
+     - the kit's
+     - match
+   * - ``hier-schematic``
+     - hierarchical against ``build/spice/inlat_rf8x8_core.spice``
+     - the kit's
+     - match, with the leaves flattened
+   * - ``hier-flat-c``
+     - hierarchical against flat, with capacitors
+     - ``mk/netgen_parasitic.tcl``
+     - match
+   * - ``hier-schematic-c``
+     - hierarchical with capacitors against the xschem netlist
+     - ``mk/netgen_parasitic.tcl``
+     - match, with the leaves flattened
+
+The leaves are tapless and their schematics tie the bodies to VPWR and VGND, so in the hierarchical netlist each leaf with transistors has two ports more than its schematic, its n-well and the substrate.
+netgen therefore finds that no leaf but the tap matches alone, flattens the others into the word row and the core, and matches those.
+A fault inside a leaf that only adds a port is lost in that flattening, and the leaf_label fault passes ``make hier-schematic``.
+That entry stands on the pending list as inlat_rf8x8:faults:leaf_label_hier, with the fix (body pins on every leaf, as the kit's cells have) as plan:miss:leaf_body_pins.
+The same fault fails the leaf's lvs in the cells configuration and the label audit.
+
+``make study`` runs the report and the four comparisons, and ``make test`` runs it after the read-back's audits.
+On 2dad885 the whole study takes 6.9 s on eight cores, 5 s of it the extraction.
+``tests/extraction.test`` (17 cases) covers the report (an error, an explained and an unexplained missing terminal, two missing terminals, an explanation of a device that is not there, a line and a message that the parser does not know, an empty and a missing feedback file, a garbled file of explanations) and the reading of netgen's result on small buffers (a match, one net changed in both orders, capacitors under each setup, an output cut short and a missing one).
+
 Sign-off of the core
 ~~~~~~~~~~~~~~~~~~~~
 
