@@ -93,13 +93,7 @@ proc settled {time values level band open close} {
     return open
 }
 
-set directory [expr {[llength $argv] ? [lindex $argv 0] : ""}]
-if {$directory eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        fail "no run folder: give it as the argument or in SIGNOFF_DIR"
-    }
-    set directory $env(SIGNOFF_DIR)
-}
+set directory [run_folder $argv]
 
 set plan [read_plan [file join $directory core_reads.txt]]
 set vdd [dict get $plan vdd]

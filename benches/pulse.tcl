@@ -132,13 +132,7 @@ proc within {pulses start end} {
     return $result
 }
 
-set directory [expr {[llength $argv] ? [lindex $argv 0] : ""}]
-if {$directory eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        fail "no run folder: give it as the argument or in SIGNOFF_DIR"
-    }
-    set directory $env(SIGNOFF_DIR)
-}
+set directory [run_folder $argv]
 
 set search [read_search [file join $directory pulse_search.txt]]
 set vdd [dict get $search vdd]

@@ -94,14 +94,7 @@ proc last_before {times t} {
     return $found
 }
 
-
-set directory [expr {[llength $argv] ? [lindex $argv 0] : ""}]
-if {$directory eq ""} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        fail "no run folder: give it as the argument or in SIGNOFF_DIR"
-    }
-    set directory $env(SIGNOFF_DIR)
-}
+set directory [run_folder $argv]
 
 set run [read_run [file join $directory retention_run.txt]]
 set vdd [dict get $run vdd]

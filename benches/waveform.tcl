@@ -5,6 +5,17 @@ proc fail {message} {
     exit 1
 }
 
+# the run folder: the first argument, or SIGNOFF_DIR as the sign-off sets it
+proc run_folder {arguments} {
+    if {[llength $arguments] && [lindex $arguments 0] ne ""} {
+        return [lindex $arguments 0]
+    }
+    if {![info exists ::env(SIGNOFF_DIR)]} {
+        fail "no run folder: give it as the argument or in SIGNOFF_DIR"
+    }
+    return $::env(SIGNOFF_DIR)
+}
+
 proc read_lines {path} {
     if {![file readable $path]} {
         fail "$path is missing or unreadable"

@@ -65,8 +65,9 @@ def decode(kind, data):
     raise AuditError("data type {} is not read".format(kind))
 
 
-def records(path):
-    """(name, values) of every record, with clear failures on a bad file."""
+def raw_records(path):
+    """(name, kind, record bytes) of every record, with clear failures on a
+    bad file."""
     if not os.path.isfile(path):
         raise AuditError("{}: no such file".format(path))
     with open(path, "rb") as stream:
@@ -87,11 +88,16 @@ def records(path):
             raise AuditError("{}: unknown record 0x{:02x} at byte {}".format(path, number, position))
         if position + length > len(data):
             raise AuditError("{}: cut short inside {} at byte {}".format(path, name, position))
-        values = decode(kind, data[position + 4:position + length])
-        yield name, values
+        yield name, kind, data[position:position + length]
         position += length
         if name == "ENDLIB":
             return
+
+
+def records(path):
+    """(name, values) of every record."""
+    for name, kind, raw in raw_records(path):
+        yield name, decode(kind, raw[4:])
 
 
 def ring(points):

@@ -3,24 +3,16 @@
 # latch, so the library holds two different structures of that name. Magic
 # keeps the first definition of a name, so the read-back core is built from
 # read drivers where its latches belong.
+import os
 import struct
 import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "..", "inlat"))
+from gds_audit import raw_records
 
 LIBRARY = "build/readback/inlat_leaves.gds"
 FOREIGN = "inlat__rdrv_1"
 NAME = "inlat__latch_1"
-
-
-def split(data):
-    records = []
-    position = 0
-    while position < len(data):
-        length, number = struct.unpack(">HB", data[position:position + 3])
-        records.append((number, data[position:position + length]))
-        position += length
-        if number == 0x04:
-            break
-    return records
 
 
 def name_record(name):
@@ -31,22 +23,21 @@ def name_record(name):
 
 
 def main():
-    with open(LIBRARY, "rb") as stream:
-        records = split(stream.read())
-    structures = {}
+    records = [(name, raw) for name, _, raw in raw_records(LIBRARY)]
+    starts = {}
     start = None
-    for index, (number, raw) in enumerate(records):
-        if number == 0x05:
+    for index, (name, raw) in enumerate(records):
+        if name == "BGNSTR":
             start = index
-        elif number == 0x06:
-            structures.setdefault(raw[4:].rstrip(b"\0").decode(), start)
-    if FOREIGN not in structures or NAME not in structures:
+        elif name == "STRNAME":
+            starts.setdefault(raw[4:].rstrip(b"\0").decode(), start)
+    if FOREIGN not in starts or NAME not in starts:
         sys.exit("duplicate_gds_name: {} lacks {} or {}".format(LIBRARY, FOREIGN, NAME))
-    first = structures[FOREIGN]
-    last = next(index for index in range(first, len(records)) if records[index][0] == 0x07)
-    copy = [name_record(NAME) if number == 0x06 else raw for number, raw in records[first:last + 1]]
-    before = structures[NAME]
+    first = starts[FOREIGN]
+    last = next(index for index in range(first, len(records)) if records[index][0] == "ENDSTR")
+    copy = [name_record(NAME) if name == "STRNAME" else raw for name, raw in records[first:last + 1]]
     raws = [raw for _, raw in records]
+    before = starts[NAME]
     with open(LIBRARY, "wb") as stream:
         stream.write(b"".join(raws[:before] + copy + raws[before:]))
 
