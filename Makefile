@@ -115,13 +115,19 @@ feedback-report: $(CORE_NETLISTS) macro/feedback_explanations.txt
 	  --cells $(CELLS) $(MACROS) inlat_rf8x8_core_flat --report $(EXTRACTION)/feedback.txt --summary reports/extraction_feedback.txt
 
 # netgen's lvs of two netlists with a setup file, judged by its final result
+# and, given the judge's options, by every cell
 define compare
 $(1): $(2) $(4) $(5)
-	cd $(EXTRACTION) && netgen -batch lvs "$(abspath $(2)) inlat_rf8x8_core" "$(abspath $(4)) $(3)" $(abspath $(5)) $(1).out >$(1).log 2>&1
-	$(PYTHON) inlat/extraction.py netgen $(EXTRACTION)/$(1).out
+	cd $(EXTRACTION) && netgen -batch lvs "$(abspath $(2)) inlat_rf8x8_core" "$(abspath $(4)) $(3)" $(abspath $(5)) $(1).out $(6) >$(1).log 2>&1
+	$(PYTHON) inlat/extraction.py netgen $(7) $(EXTRACTION)/$(1).out
 endef
 $(eval $(call compare,hier-flat,$(EXTRACTION)/inlat_rf8x8_core_hier.spice,inlat_rf8x8_core_flat,$(EXTRACTION)/inlat_rf8x8_core_flat.spice,$(KIT_NETGEN)))
-$(eval $(call compare,hier-schematic,$(EXTRACTION)/inlat_rf8x8_core_hier.spice,inlat_rf8x8_core,build/spice/inlat_rf8x8_core.spice,$(KIT_NETGEN)))
+
+# every leaf that holds devices is matched as a cell; the tap holds none, so
+# it has no subcircuit in the extraction and netgen flattens its empty one
+DEVICE_LEAVES := $(filter-out inlat__tap_1,$(CELLS))
+$(eval $(call compare,hier-schematic,$(EXTRACTION)/inlat_rf8x8_core_hier.spice,inlat_rf8x8_core,build/spice/inlat_rf8x8_core.spice,$(KIT_NETGEN),\
+  -noflatten="$(DEVICE_LEAVES)",--cells --empty inlat__tap_1 --netlist build/spice/inlat_rf8x8_core.spice))
 $(eval $(call compare,hier-flat-c,$(EXTRACTION)/inlat_rf8x8_core_hier_c.spice,inlat_rf8x8_core_flat,$(EXTRACTION)/inlat_rf8x8_core_flat_c.spice,mk/netgen_parasitic.tcl))
 $(eval $(call compare,hier-schematic-c,$(EXTRACTION)/inlat_rf8x8_core_hier_c.spice,inlat_rf8x8_core,build/spice/inlat_rf8x8_core.spice,mk/netgen_parasitic.tcl))
 

@@ -9,8 +9,8 @@ vdd vpwr 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 2n {ramp} {ramp} {period/2-ramp} {period})
 vd d 0 pwl(0 0 3n 0 {3n+ramp} {vdd} 7n {vdd} {7n+ramp} 0)
 
-x1 clk d 0 vpwr q1 inlat__dfxtp_1
-x2 clk d 0 vpwr q2 inlat__dfxtp_2
+x1 clk d 0 0 vpwr vpwr q1 inlat__dfxtp_1
+x2 clk d 0 0 vpwr vpwr q2 inlat__dfxtp_2
 cl1 q1 0 5f
 cl2 q2 0 5f
 

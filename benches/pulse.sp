@@ -49,7 +49,7 @@ ven en 0 pwl(0 0 0.5n 0 {0.5n+edge} {vdd}
 * write bitline, changing 1 ns after each rising edge
 vdata data 0 pulse(0 {vdd} {first+1n} {edge} {edge} {period-edge} {2*period})
 
-xgen clk en 0 vpwr wp0 wpb0 inlat__pgen_1
+xgen clk en 0 0 vpwr vpwr wp0 wpb0 inlat__pgen_1
 
 * word line: lead to the first bit, then one section a bit
 rp1 wp0 wp1 {rlead_wp}
@@ -84,8 +84,8 @@ xbit8 data wp8 wpb8 0 vpwr q8 row_bit
 
 * one bit of the row with the wire over its pitch
 .subckt row_bit d wp wpb vgnd vpwr q
-xlatch d wp wpb vgnd vpwr q inlat__latch_1
-xread q vpwr vgnd vpwr z inlat__rdrv_1
+xlatch d wp wpb vgnd vgnd vpwr vpwr q inlat__latch_1
+xread q vpwr vgnd vgnd vpwr vpwr z inlat__rdrv_1
 cwire_p wp vgnd {cgbit}
 cwire_n wpb vgnd {cgbit}
 cwire_c wp wpb {ccbit}
@@ -99,10 +99,10 @@ vw1 w1 0 pwl(0 0 1 0)
 vw0 w0 0 pwl(0 0 1 0)
 vwb1 wb1 0 pwl(0 {vdd} 1 {vdd})
 vwb0 wb0 0 pwl(0 {vdd} 1 {vdd})
-xone d1 w1 wb1 0 vpwr q_one inlat__latch_1
-xone_read q_one vpwr 0 vpwr z_one inlat__rdrv_1
-xzero d0 w0 wb0 0 vpwr q_zero inlat__latch_1
-xzero_read q_zero vpwr 0 vpwr z_zero inlat__rdrv_1
+xone d1 w1 wb1 0 0 vpwr vpwr q_one inlat__latch_1
+xone_read q_one vpwr 0 0 vpwr vpwr z_one inlat__rdrv_1
+xzero d0 w0 wb0 0 0 vpwr vpwr q_zero inlat__latch_1
+xzero_read q_zero vpwr 0 0 vpwr vpwr z_zero inlat__rdrv_1
 
 .control
 set num_threads=1

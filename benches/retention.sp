@@ -58,21 +58,21 @@ vd d 0 pwl(0 0
 + {rise9+hold-ramp/2} 0 {rise9+hold} {vdd/2} {rise9+hold+ramp/2} {vdd}
 + {rise10+hold-ramp/2} {vdd} {rise10+hold} {vdd/2} {rise10+hold+ramp/2} 0)
 
-x1 clk d 0 vpwr q1 inlat__dfxtp_1
+x1 clk d 0 0 vpwr vpwr q1 inlat__dfxtp_1
 cqload q1 0 {qload}
 
-x2 clk d 0 vpwr q2 inlat__dfxtp_2
+x2 clk d 0 0 vpwr vpwr q2 inlat__dfxtp_2
 cbitline q2 0 {bitline}
 
 * eight latch bits on the bitline, held opaque
-xbit1 q2 0 vpwr 0 vpwr bit1 inlat__latch_1
-xbit2 q2 0 vpwr 0 vpwr bit2 inlat__latch_1
-xbit3 q2 0 vpwr 0 vpwr bit3 inlat__latch_1
-xbit4 q2 0 vpwr 0 vpwr bit4 inlat__latch_1
-xbit5 q2 0 vpwr 0 vpwr bit5 inlat__latch_1
-xbit6 q2 0 vpwr 0 vpwr bit6 inlat__latch_1
-xbit7 q2 0 vpwr 0 vpwr bit7 inlat__latch_1
-xbit8 q2 0 vpwr 0 vpwr bit8 inlat__latch_1
+xbit1 q2 0 vpwr 0 0 vpwr vpwr bit1 inlat__latch_1
+xbit2 q2 0 vpwr 0 0 vpwr vpwr bit2 inlat__latch_1
+xbit3 q2 0 vpwr 0 0 vpwr vpwr bit3 inlat__latch_1
+xbit4 q2 0 vpwr 0 0 vpwr vpwr bit4 inlat__latch_1
+xbit5 q2 0 vpwr 0 0 vpwr vpwr bit5 inlat__latch_1
+xbit6 q2 0 vpwr 0 0 vpwr vpwr bit6 inlat__latch_1
+xbit7 q2 0 vpwr 0 0 vpwr vpwr bit7 inlat__latch_1
+xbit8 q2 0 vpwr 0 0 vpwr vpwr bit8 inlat__latch_1
 
 .control
 set num_threads=1

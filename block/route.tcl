@@ -47,6 +47,8 @@ tapcell -distance [expr {28 * $site_width}] -tapcell_master $tap -endcap_master 
 # power grid
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
 add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VPWR -pin_pattern {^VPB$}
+add_global_connection -net VGND -pin_pattern {^VNB$}
 global_connect
 set_voltage_domain -power VPWR -ground VGND
 define_pdn_grid -name block -pins met4

@@ -15,8 +15,11 @@ namespace eval inlat::characterise {
     variable search_steps 10
     variable search_window {-0.5 1.0}
 
-    # the supplies and bodies that a cell's ports may name
-    variable supplies {VPWR vdd VGND 0 VPB vdd VNB 0}
+    # the supplies that a cell's ports may name, and the rail that each body
+    # pin is tied to, as the row ties it, so that body currents count in the
+    # supply's energy and leakage
+    variable supplies {VPWR vdd VGND 0}
+    variable bodies {VPB VPWR VNB VGND}
 
     variable cell_keys {pins arcs latch ff complement leakage stops quiet off loads}
     variable arc_kinds {combinational three_state_enable three_state_disable edge pulse setup hold width}
@@ -225,6 +228,7 @@ proc inlat::characterise::pwl {level times ramp vdd {stop 1.0}} {
 
 proc inlat::characterise::deck {name title corner netlist body} {
     variable supplies
+    variable bodies
     set ports [ports $netlist $name]
     set vdd [dict get $corner vdd]
     # the integration and tolerances of the sign-off's own decks, without
@@ -241,7 +245,15 @@ proc inlat::characterise::deck {name title corner netlist body} {
                 lappend lines "v_$port $port 0 0"
             }
         }
-        lappend nets $port
+        if {[dict exists $bodies $port]} {
+            set rail [dict get $bodies $port]
+            if {$rail ni $ports} {
+                fail "$name has $port but no $rail to tie it to"
+            }
+            lappend nets $rail
+        } else {
+            lappend nets $port
+        }
     }
     lappend lines "x1 $nets $name" $body ".end"
     return [join $lines \n]\n

@@ -2,11 +2,13 @@
 """usage:
     extraction.py feedback --folder DIR --explanations FILE --cells CELL ...
                            [--report OUT] [--summary OUT]
-    extraction.py netgen OUT ...
+    extraction.py netgen [--cells [--empty CELL]... [--netlist FILE]] OUT ...
 
 feedback reads DIR/feedback/CELL.feedback and DIR/CELL.ext of each cell. An
 explanation line is "CELL DEVICE X Y REASON", with X and Y the device's place
-in the cell's .ext. netgen reads the output files of netgen's lvs.
+in the cell's .ext. netgen reads the output files of netgen's lvs; with
+--cells every subcircuit must match as a cell, and only the cells named by
+--empty, which must hold no device in FILE, may be flattened.
 """
 
 import argparse
@@ -152,7 +154,54 @@ def feedback(arguments):
     return 1 if failed else 0
 
 
+def empty_cells(path, cells):
+    """Fails unless each cell is a subcircuit of the netlist with no element."""
+    text = re.sub(r"\n\+", " ", read(path, "netlist"))
+    found = {}
+    current = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = words[1]
+            found[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and not keyword.startswith("."):
+            found[current].append(words[0])
+    for cell in cells:
+        if cell not in found:
+            raise StudyError("{} has no subcircuit {}".format(path, cell))
+        if found[cell]:
+            raise StudyError("{} holds {} in {}, so it is no empty cell".format(cell, found[cell][0], path))
+
+
+def cell_faults(text, empty):
+    """What keeps each subcircuit of a netgen output from matching as a cell."""
+    faults = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith("Netlists ") and line != "Netlists match uniquely.":
+            faults.append(line)
+        elif line.startswith("Cell pin lists") and line != "Cell pin lists are equivalent.":
+            faults.append(line)
+        elif re.match(r"Device classes .* are not equivalent", line):
+            faults.append(line)
+    for cell in re.findall(r"Flattening non-matched subcircuits (\S+)", text):
+        faults.append("flattened {}".format(cell))
+    for cell in re.findall(r"Flattening unmatched subcell (\S+) ", text):
+        if cell not in empty:
+            faults.append("flattened {}".format(cell))
+    return list(dict.fromkeys(faults))
+
+
 def netgen(arguments):
+    if arguments.empty and not arguments.netlist:
+        raise StudyError("--empty needs the --netlist that shows the cells hold no device")
+    if arguments.empty:
+        empty_cells(arguments.netlist, arguments.empty)
     failed = False
     for path in arguments.outputs:
         try:
@@ -164,12 +213,21 @@ def netgen(arguments):
         final = re.search(r"^Final result:\s*(.*?)\n\.?\s*$", text, re.M | re.S)
         flattened = sorted(set(re.findall(r"Flattening non-matched subcircuits (\S+) ", text)))
         note = " (netgen flattened {} for not matching)".format(", ".join(flattened)) if flattened else ""
+        faults = cell_faults(text, arguments.empty) if arguments.cells else []
         if final is None:
             print("netgen: {}: FAIL, no final result; the output is cut short or not netgen's".format(path))
             failed = True
         elif " ".join(final.group(1).split()) != "Circuits match uniquely.":
             print("netgen: {}: FAIL, {}".format(path, " ".join(final.group(1).split())))
             failed = True
+        elif faults:
+            print("netgen: {}: FAIL, not every cell matched: {}".format(path, "; ".join(faults)))
+            failed = True
+        elif arguments.cells:
+            kept = sorted(set(re.findall(r"Flattening unmatched subcell (\S+) ", text)))
+            print("netgen: {}: match, every cell{}".format(
+                path, " (flattened {}, which {} no device)".format(", ".join(kept), "holds" if len(kept) == 1 else "hold")
+                if kept else ""))
         else:
             print("netgen: {}: match{}".format(path, note))
     return 1 if failed else 0
@@ -185,6 +243,9 @@ def main(argv):
     command.add_argument("--report")
     command.add_argument("--summary")
     command = commands.add_parser("netgen")
+    command.add_argument("--cells", action="store_true")
+    command.add_argument("--empty", action="append", default=[])
+    command.add_argument("--netlist")
     command.add_argument("outputs", nargs="+")
     arguments = parser.parse_args(argv)
     try:

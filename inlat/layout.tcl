@@ -76,6 +76,16 @@ proc inlat::layout::frame {name sites_wanted {class CORE}} {
     port VGND 0 -$half $width $half metal1 inout ground
     port VPWR 0 [expr {$height - $half}] $width [expr {$height + $half}] metal1 inout power
 
+    # body pins, labelled where the kit's cells label theirs: VPB on the
+    # n-well at the top rail and VNB on a pwell square at the bottom rail
+    if {"VPB" in $ports} {
+        port VPB 0.145 [expr {$height - 0.085}] 0.315 [expr {$height + 0.085}] nwell inout power
+    }
+    if {"VNB" in $ports} {
+        paint pwell 0.145 -0.085 0.315 0.085
+        port VNB 0.145 -0.085 0.315 0.085 pwell inout ground
+    }
+
     variable exchanged [expr {"WELLTAP" in $class}]
     magic::property LEFclass $class
     magic::property LEFsite inlat7t

@@ -52,6 +52,8 @@ proc inlat::liberty::header {name corner thresholds slews loads constraint_slews
         "  default_operating_conditions : $corner_name ;" \
         "  voltage_map (VPWR, $vdd) ;" \
         "  voltage_map (VGND, 0.0) ;" \
+        "  voltage_map (VPB, $vdd) ;" \
+        "  voltage_map (VNB, 0.0) ;" \
         "  input_threshold_pct_rise : [expr {100 * $input}] ;" \
         "  input_threshold_pct_fall : [expr {100 * $input}] ;" \
         "  output_threshold_pct_rise : [expr {100 * $output}] ;" \
@@ -93,12 +95,24 @@ proc inlat::liberty::header {name corner thresholds slews loads constraint_slews
 }
 
 # one cell; figures holds area, leakage ({when nW ...}), inputs (pin ->
-# capacitances and energies), capacitance of off outputs, and timings
-# (output pin -> list of timing dicts)
+# capacitances and energies), capacitance of off outputs, timings (output
+# pin -> list of timing dicts) and the body pins among VPB and VNB
 proc inlat::liberty::cell {name description figures} {
     set lines [list "  cell ($name) \{" "    area : [dict get $figures area] ;"]
-    lappend lines "    pg_pin (VPWR) \{" "      voltage_name : VPWR ;" "      pg_type : primary_power ;" "    \}"
-    lappend lines "    pg_pin (VGND) \{" "      voltage_name : VGND ;" "      pg_type : primary_ground ;" "    \}"
+    set bodies [expr {[dict exists $figures bodies] ? [dict get $figures bodies] : {}}]
+    foreach {pin type body} {VPWR primary_power VPB VGND primary_ground VNB} {
+        lappend lines "    pg_pin ($pin) \{" "      voltage_name : $pin ;" "      pg_type : $type ;"
+        if {$body in $bodies} {
+            lappend lines "      related_bias_pin : $body ;"
+        }
+        lappend lines "    \}"
+    }
+    foreach {pin type} {VPB nwell VNB pwell} {
+        if {$pin in $bodies} {
+            lappend lines "    pg_pin ($pin) \{" "      voltage_name : $pin ;" "      pg_type : $type ;" \
+                          "      physical_connection : device_layer ;" "    \}"
+        }
+    }
     if {[dict exists $description ff]} {
         set ff [dict get $description ff]
         lappend lines "    ff (IQ, IQN) \{" "      clocked_on : \"[dict get $ff clocked_on]\" ;" \

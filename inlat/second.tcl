@@ -105,8 +105,9 @@ proc inlat::second::corners {root} {
 }
 
 # deck head: the kit's combined models for the corner's process, the
-# extracted netlist, temperature and supplies; the extracted cells hold only
-# transistors and plain capacitors, so no passive corner is needed
+# extracted netlist, temperature, supplies, and the bodies tied to their
+# rails as a row ties them; the extracted cells hold only transistors and
+# plain capacitors, so no passive corner is needed
 proc inlat::second::head {title corner netlist} {
     global env
     if {![info exists env(PDK_ROOT)]} {
@@ -123,7 +124,7 @@ proc inlat::second::head {title corner netlist} {
     return [join [list "* $title" ".lib $models [dict get $corner process]" ".include $netlist" \
                       ".temp [dict get $corner temp]" \
                       ".option klu method=gear reltol=1e-4 abstol=1e-15 chgtol=1e-18" \
-                      "v_VPWR VPWR 0 $vdd" "v_VGND VGND 0 0"] \n]
+                      "v_VPWR VPWR 0 $vdd" "v_VGND VGND 0 0" "v_VPB VPB VPWR 0" "v_VNB VNB VGND 0"] \n]
 }
 
 # runs a deck in its own folder with one thread; gives ngspice's output

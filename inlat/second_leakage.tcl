@@ -57,6 +57,7 @@ proc inlat::second::leakage::deck {corner netlist} {
         foreach port $ports {
             switch -- $port {
                 CLK - D - Q - VPWR {lappend nets ${port}_$index}
+                VPB {lappend nets VPWR_$index}
                 default {lappend nets $port}
             }
         }

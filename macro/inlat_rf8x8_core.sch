@@ -228,101 +228,125 @@ C {inlat__dfxtp_1/inlat__dfxtp_1.sym} -700 0 0 0 {name=xdata0}
 C {devices/lab_pin.sym} -780 -20 0 0 {name=l169 lab=D0}
 C {devices/lab_pin.sym} -780 20 0 0 {name=l170 lab=CLK}
 C {devices/lab_pin.sym} -700 -70 0 0 {name=l171 lab=VPWR}
-C {devices/lab_pin.sym} -700 70 0 0 {name=l172 lab=VGND}
-C {devices/lab_pin.sym} -620 0 0 1 {name=l173 lab=WBL0}
+C {devices/lab_pin.sym} -660 -70 0 1 {name=l172 lab=VPWR}
+C {devices/lab_pin.sym} -700 70 0 0 {name=l173 lab=VGND}
+C {devices/lab_pin.sym} -660 70 0 1 {name=l174 lab=VGND}
+C {devices/lab_pin.sym} -620 0 0 1 {name=l175 lab=WBL0}
 C {inlat__dfxtp_1/inlat__dfxtp_1.sym} -700 300 0 0 {name=xdata1}
-C {devices/lab_pin.sym} -780 280 0 0 {name=l174 lab=D1}
-C {devices/lab_pin.sym} -780 320 0 0 {name=l175 lab=CLK}
-C {devices/lab_pin.sym} -700 230 0 0 {name=l176 lab=VPWR}
-C {devices/lab_pin.sym} -700 370 0 0 {name=l177 lab=VGND}
-C {devices/lab_pin.sym} -620 300 0 1 {name=l178 lab=WBL1}
+C {devices/lab_pin.sym} -780 280 0 0 {name=l176 lab=D1}
+C {devices/lab_pin.sym} -780 320 0 0 {name=l177 lab=CLK}
+C {devices/lab_pin.sym} -700 230 0 0 {name=l178 lab=VPWR}
+C {devices/lab_pin.sym} -660 230 0 1 {name=l179 lab=VPWR}
+C {devices/lab_pin.sym} -700 370 0 0 {name=l180 lab=VGND}
+C {devices/lab_pin.sym} -660 370 0 1 {name=l181 lab=VGND}
+C {devices/lab_pin.sym} -620 300 0 1 {name=l182 lab=WBL1}
 C {inlat__dfxtp_1/inlat__dfxtp_1.sym} -700 600 0 0 {name=xdata2}
-C {devices/lab_pin.sym} -780 580 0 0 {name=l179 lab=D2}
-C {devices/lab_pin.sym} -780 620 0 0 {name=l180 lab=CLK}
-C {devices/lab_pin.sym} -700 530 0 0 {name=l181 lab=VPWR}
-C {devices/lab_pin.sym} -700 670 0 0 {name=l182 lab=VGND}
-C {devices/lab_pin.sym} -620 600 0 1 {name=l183 lab=WBL2}
+C {devices/lab_pin.sym} -780 580 0 0 {name=l183 lab=D2}
+C {devices/lab_pin.sym} -780 620 0 0 {name=l184 lab=CLK}
+C {devices/lab_pin.sym} -700 530 0 0 {name=l185 lab=VPWR}
+C {devices/lab_pin.sym} -660 530 0 1 {name=l186 lab=VPWR}
+C {devices/lab_pin.sym} -700 670 0 0 {name=l187 lab=VGND}
+C {devices/lab_pin.sym} -660 670 0 1 {name=l188 lab=VGND}
+C {devices/lab_pin.sym} -620 600 0 1 {name=l189 lab=WBL2}
 C {inlat__dfxtp_1/inlat__dfxtp_1.sym} -700 900 0 0 {name=xdata3}
-C {devices/lab_pin.sym} -780 880 0 0 {name=l184 lab=D3}
-C {devices/lab_pin.sym} -780 920 0 0 {name=l185 lab=CLK}
-C {devices/lab_pin.sym} -700 830 0 0 {name=l186 lab=VPWR}
-C {devices/lab_pin.sym} -700 970 0 0 {name=l187 lab=VGND}
-C {devices/lab_pin.sym} -620 900 0 1 {name=l188 lab=WBL3}
+C {devices/lab_pin.sym} -780 880 0 0 {name=l190 lab=D3}
+C {devices/lab_pin.sym} -780 920 0 0 {name=l191 lab=CLK}
+C {devices/lab_pin.sym} -700 830 0 0 {name=l192 lab=VPWR}
+C {devices/lab_pin.sym} -660 830 0 1 {name=l193 lab=VPWR}
+C {devices/lab_pin.sym} -700 970 0 0 {name=l194 lab=VGND}
+C {devices/lab_pin.sym} -660 970 0 1 {name=l195 lab=VGND}
+C {devices/lab_pin.sym} -620 900 0 1 {name=l196 lab=WBL3}
 C {inlat__dfxtp_1/inlat__dfxtp_1.sym} -700 1200 0 0 {name=xdata4}
-C {devices/lab_pin.sym} -780 1180 0 0 {name=l189 lab=D4}
-C {devices/lab_pin.sym} -780 1220 0 0 {name=l190 lab=CLK}
-C {devices/lab_pin.sym} -700 1130 0 0 {name=l191 lab=VPWR}
-C {devices/lab_pin.sym} -700 1270 0 0 {name=l192 lab=VGND}
-C {devices/lab_pin.sym} -620 1200 0 1 {name=l193 lab=WBL4}
+C {devices/lab_pin.sym} -780 1180 0 0 {name=l197 lab=D4}
+C {devices/lab_pin.sym} -780 1220 0 0 {name=l198 lab=CLK}
+C {devices/lab_pin.sym} -700 1130 0 0 {name=l199 lab=VPWR}
+C {devices/lab_pin.sym} -660 1130 0 1 {name=l200 lab=VPWR}
+C {devices/lab_pin.sym} -700 1270 0 0 {name=l201 lab=VGND}
+C {devices/lab_pin.sym} -660 1270 0 1 {name=l202 lab=VGND}
+C {devices/lab_pin.sym} -620 1200 0 1 {name=l203 lab=WBL4}
 C {inlat__dfxtp_1/inlat__dfxtp_1.sym} -700 1500 0 0 {name=xdata5}
-C {devices/lab_pin.sym} -780 1480 0 0 {name=l194 lab=D5}
-C {devices/lab_pin.sym} -780 1520 0 0 {name=l195 lab=CLK}
-C {devices/lab_pin.sym} -700 1430 0 0 {name=l196 lab=VPWR}
-C {devices/lab_pin.sym} -700 1570 0 0 {name=l197 lab=VGND}
-C {devices/lab_pin.sym} -620 1500 0 1 {name=l198 lab=WBL5}
+C {devices/lab_pin.sym} -780 1480 0 0 {name=l204 lab=D5}
+C {devices/lab_pin.sym} -780 1520 0 0 {name=l205 lab=CLK}
+C {devices/lab_pin.sym} -700 1430 0 0 {name=l206 lab=VPWR}
+C {devices/lab_pin.sym} -660 1430 0 1 {name=l207 lab=VPWR}
+C {devices/lab_pin.sym} -700 1570 0 0 {name=l208 lab=VGND}
+C {devices/lab_pin.sym} -660 1570 0 1 {name=l209 lab=VGND}
+C {devices/lab_pin.sym} -620 1500 0 1 {name=l210 lab=WBL5}
 C {inlat__dfxtp_1/inlat__dfxtp_1.sym} -700 1800 0 0 {name=xdata6}
-C {devices/lab_pin.sym} -780 1780 0 0 {name=l199 lab=D6}
-C {devices/lab_pin.sym} -780 1820 0 0 {name=l200 lab=CLK}
-C {devices/lab_pin.sym} -700 1730 0 0 {name=l201 lab=VPWR}
-C {devices/lab_pin.sym} -700 1870 0 0 {name=l202 lab=VGND}
-C {devices/lab_pin.sym} -620 1800 0 1 {name=l203 lab=WBL6}
+C {devices/lab_pin.sym} -780 1780 0 0 {name=l211 lab=D6}
+C {devices/lab_pin.sym} -780 1820 0 0 {name=l212 lab=CLK}
+C {devices/lab_pin.sym} -700 1730 0 0 {name=l213 lab=VPWR}
+C {devices/lab_pin.sym} -660 1730 0 1 {name=l214 lab=VPWR}
+C {devices/lab_pin.sym} -700 1870 0 0 {name=l215 lab=VGND}
+C {devices/lab_pin.sym} -660 1870 0 1 {name=l216 lab=VGND}
+C {devices/lab_pin.sym} -620 1800 0 1 {name=l217 lab=WBL6}
 C {inlat__dfxtp_1/inlat__dfxtp_1.sym} -700 2100 0 0 {name=xdata7}
-C {devices/lab_pin.sym} -780 2080 0 0 {name=l204 lab=D7}
-C {devices/lab_pin.sym} -780 2120 0 0 {name=l205 lab=CLK}
-C {devices/lab_pin.sym} -700 2030 0 0 {name=l206 lab=VPWR}
-C {devices/lab_pin.sym} -700 2170 0 0 {name=l207 lab=VGND}
-C {devices/lab_pin.sym} -620 2100 0 1 {name=l208 lab=WBL7}
+C {devices/lab_pin.sym} -780 2080 0 0 {name=l218 lab=D7}
+C {devices/lab_pin.sym} -780 2120 0 0 {name=l219 lab=CLK}
+C {devices/lab_pin.sym} -700 2030 0 0 {name=l220 lab=VPWR}
+C {devices/lab_pin.sym} -660 2030 0 1 {name=l221 lab=VPWR}
+C {devices/lab_pin.sym} -700 2170 0 0 {name=l222 lab=VGND}
+C {devices/lab_pin.sym} -660 2170 0 1 {name=l223 lab=VGND}
+C {devices/lab_pin.sym} -620 2100 0 1 {name=l224 lab=WBL7}
 C {inlat__tap_1/inlat__tap_1.sym} -950 0 0 0 {name=xtap_data0}
-C {devices/lab_pin.sym} -950 -50 0 0 {name=l209 lab=VPWR}
-C {devices/lab_pin.sym} -950 50 0 0 {name=l210 lab=VGND}
+C {devices/lab_pin.sym} -950 -50 0 0 {name=l225 lab=VPWR}
+C {devices/lab_pin.sym} -950 50 0 0 {name=l226 lab=VGND}
 C {inlat__tap_1/inlat__tap_1.sym} -950 300 0 0 {name=xtap_data1}
-C {devices/lab_pin.sym} -950 250 0 0 {name=l211 lab=VPWR}
-C {devices/lab_pin.sym} -950 350 0 0 {name=l212 lab=VGND}
+C {devices/lab_pin.sym} -950 250 0 0 {name=l227 lab=VPWR}
+C {devices/lab_pin.sym} -950 350 0 0 {name=l228 lab=VGND}
 C {inlat__tap_1/inlat__tap_1.sym} -950 600 0 0 {name=xtap_data2}
-C {devices/lab_pin.sym} -950 550 0 0 {name=l213 lab=VPWR}
-C {devices/lab_pin.sym} -950 650 0 0 {name=l214 lab=VGND}
+C {devices/lab_pin.sym} -950 550 0 0 {name=l229 lab=VPWR}
+C {devices/lab_pin.sym} -950 650 0 0 {name=l230 lab=VGND}
 C {inlat__tap_1/inlat__tap_1.sym} -950 900 0 0 {name=xtap_data3}
-C {devices/lab_pin.sym} -950 850 0 0 {name=l215 lab=VPWR}
-C {devices/lab_pin.sym} -950 950 0 0 {name=l216 lab=VGND}
+C {devices/lab_pin.sym} -950 850 0 0 {name=l231 lab=VPWR}
+C {devices/lab_pin.sym} -950 950 0 0 {name=l232 lab=VGND}
 C {inlat__tap_1/inlat__tap_1.sym} -950 1200 0 0 {name=xtap_data4}
-C {devices/lab_pin.sym} -950 1150 0 0 {name=l217 lab=VPWR}
-C {devices/lab_pin.sym} -950 1250 0 0 {name=l218 lab=VGND}
+C {devices/lab_pin.sym} -950 1150 0 0 {name=l233 lab=VPWR}
+C {devices/lab_pin.sym} -950 1250 0 0 {name=l234 lab=VGND}
 C {inlat__tap_1/inlat__tap_1.sym} -950 1500 0 0 {name=xtap_data5}
-C {devices/lab_pin.sym} -950 1450 0 0 {name=l219 lab=VPWR}
-C {devices/lab_pin.sym} -950 1550 0 0 {name=l220 lab=VGND}
+C {devices/lab_pin.sym} -950 1450 0 0 {name=l235 lab=VPWR}
+C {devices/lab_pin.sym} -950 1550 0 0 {name=l236 lab=VGND}
 C {inlat__tap_1/inlat__tap_1.sym} -950 1800 0 0 {name=xtap_data6}
-C {devices/lab_pin.sym} -950 1750 0 0 {name=l221 lab=VPWR}
-C {devices/lab_pin.sym} -950 1850 0 0 {name=l222 lab=VGND}
+C {devices/lab_pin.sym} -950 1750 0 0 {name=l237 lab=VPWR}
+C {devices/lab_pin.sym} -950 1850 0 0 {name=l238 lab=VGND}
 C {inlat__dfxtp_2/inlat__dfxtp_2.sym} 500 0 0 0 {name=xaddress0}
-C {devices/lab_pin.sym} 420 -20 0 0 {name=l223 lab=A0}
-C {devices/lab_pin.sym} 420 20 0 0 {name=l224 lab=CLK}
-C {devices/lab_pin.sym} 500 -70 0 0 {name=l225 lab=VPWR}
-C {devices/lab_pin.sym} 500 70 0 0 {name=l226 lab=VGND}
-C {devices/lab_pin.sym} 580 0 0 1 {name=l227 lab=AQ0}
+C {devices/lab_pin.sym} 420 -20 0 0 {name=l239 lab=A0}
+C {devices/lab_pin.sym} 420 20 0 0 {name=l240 lab=CLK}
+C {devices/lab_pin.sym} 500 -70 0 0 {name=l241 lab=VPWR}
+C {devices/lab_pin.sym} 540 -70 0 1 {name=l242 lab=VPWR}
+C {devices/lab_pin.sym} 500 70 0 0 {name=l243 lab=VGND}
+C {devices/lab_pin.sym} 540 70 0 1 {name=l244 lab=VGND}
+C {devices/lab_pin.sym} 580 0 0 1 {name=l245 lab=AQ0}
 C {inlat__dfxtp_2/inlat__dfxtp_2.sym} 500 300 0 0 {name=xaddress1}
-C {devices/lab_pin.sym} 420 280 0 0 {name=l228 lab=A1}
-C {devices/lab_pin.sym} 420 320 0 0 {name=l229 lab=CLK}
-C {devices/lab_pin.sym} 500 230 0 0 {name=l230 lab=VPWR}
-C {devices/lab_pin.sym} 500 370 0 0 {name=l231 lab=VGND}
-C {devices/lab_pin.sym} 580 300 0 1 {name=l232 lab=AQ1}
+C {devices/lab_pin.sym} 420 280 0 0 {name=l246 lab=A1}
+C {devices/lab_pin.sym} 420 320 0 0 {name=l247 lab=CLK}
+C {devices/lab_pin.sym} 500 230 0 0 {name=l248 lab=VPWR}
+C {devices/lab_pin.sym} 540 230 0 1 {name=l249 lab=VPWR}
+C {devices/lab_pin.sym} 500 370 0 0 {name=l250 lab=VGND}
+C {devices/lab_pin.sym} 540 370 0 1 {name=l251 lab=VGND}
+C {devices/lab_pin.sym} 580 300 0 1 {name=l252 lab=AQ1}
 C {inlat__dfxtp_2/inlat__dfxtp_2.sym} 500 600 0 0 {name=xaddress2}
-C {devices/lab_pin.sym} 420 580 0 0 {name=l233 lab=A2}
-C {devices/lab_pin.sym} 420 620 0 0 {name=l234 lab=CLK}
-C {devices/lab_pin.sym} 500 530 0 0 {name=l235 lab=VPWR}
-C {devices/lab_pin.sym} 500 670 0 0 {name=l236 lab=VGND}
-C {devices/lab_pin.sym} 580 600 0 1 {name=l237 lab=AQ2}
+C {devices/lab_pin.sym} 420 580 0 0 {name=l253 lab=A2}
+C {devices/lab_pin.sym} 420 620 0 0 {name=l254 lab=CLK}
+C {devices/lab_pin.sym} 500 530 0 0 {name=l255 lab=VPWR}
+C {devices/lab_pin.sym} 540 530 0 1 {name=l256 lab=VPWR}
+C {devices/lab_pin.sym} 500 670 0 0 {name=l257 lab=VGND}
+C {devices/lab_pin.sym} 540 670 0 1 {name=l258 lab=VGND}
+C {devices/lab_pin.sym} 580 600 0 1 {name=l259 lab=AQ2}
 C {inlat__dfxtp_2/inlat__dfxtp_2.sym} 500 900 0 0 {name=xenable}
-C {devices/lab_pin.sym} 420 880 0 0 {name=l238 lab=WE}
-C {devices/lab_pin.sym} 420 920 0 0 {name=l239 lab=CLK}
-C {devices/lab_pin.sym} 500 830 0 0 {name=l240 lab=VPWR}
-C {devices/lab_pin.sym} 500 970 0 0 {name=l241 lab=VGND}
-C {devices/lab_pin.sym} 580 900 0 1 {name=l242 lab=WEQ}
+C {devices/lab_pin.sym} 420 880 0 0 {name=l260 lab=WE}
+C {devices/lab_pin.sym} 420 920 0 0 {name=l261 lab=CLK}
+C {devices/lab_pin.sym} 500 830 0 0 {name=l262 lab=VPWR}
+C {devices/lab_pin.sym} 540 830 0 1 {name=l263 lab=VPWR}
+C {devices/lab_pin.sym} 500 970 0 0 {name=l264 lab=VGND}
+C {devices/lab_pin.sym} 540 970 0 1 {name=l265 lab=VGND}
+C {devices/lab_pin.sym} 580 900 0 1 {name=l266 lab=WEQ}
 C {inlat__tap_1/inlat__tap_1.sym} 750 0 0 0 {name=xtap_address0}
-C {devices/lab_pin.sym} 750 -50 0 0 {name=l243 lab=VPWR}
-C {devices/lab_pin.sym} 750 50 0 0 {name=l244 lab=VGND}
+C {devices/lab_pin.sym} 750 -50 0 0 {name=l267 lab=VPWR}
+C {devices/lab_pin.sym} 750 50 0 0 {name=l268 lab=VGND}
 C {inlat__tap_1/inlat__tap_1.sym} 750 300 0 0 {name=xtap_address1}
-C {devices/lab_pin.sym} 750 250 0 0 {name=l245 lab=VPWR}
-C {devices/lab_pin.sym} 750 350 0 0 {name=l246 lab=VGND}
+C {devices/lab_pin.sym} 750 250 0 0 {name=l269 lab=VPWR}
+C {devices/lab_pin.sym} 750 350 0 0 {name=l270 lab=VGND}
 C {inlat__tap_1/inlat__tap_1.sym} 750 600 0 0 {name=xtap_address2}
-C {devices/lab_pin.sym} 750 550 0 0 {name=l247 lab=VPWR}
-C {devices/lab_pin.sym} 750 650 0 0 {name=l248 lab=VGND}
+C {devices/lab_pin.sym} 750 550 0 0 {name=l271 lab=VPWR}
+C {devices/lab_pin.sym} 750 650 0 0 {name=l272 lab=VGND}

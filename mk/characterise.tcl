@@ -301,6 +301,8 @@ foreach {corner_name corner} $corners {
         set description [describe $name]
         set cell_figures [expr {[dict exists $figures $corner_name $name] ? [dict get $figures $corner_name $name] : {}}]
         dict set cell_figures area [cell_area $name]
+        set ports [inlat::characterise::ports [file join $root build extracted $name.spice] $name]
+        dict set cell_figures bodies [lsearch -all -inline -regexp $ports {^(VPB|VNB)$}]
         foreach key {leakage inputs timings powers constraints off} {
             if {![dict exists $cell_figures $key]} {
                 dict set cell_figures $key {}

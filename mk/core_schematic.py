@@ -23,7 +23,7 @@ def tap(x, y, name):
     sym("inlat__tap_1/inlat__tap_1.sym", x, y, name, [(0, -50, "VPWR"), (0, 50, "VGND")])
 def flop(size, x, y, name, d, q):
     sym(f"inlat__dfxtp_{size}/inlat__dfxtp_{size}.sym", x, y, name,
-        [(-80, -20, d), (-80, 20, "CLK"), (0, -70, "VPWR"), (0, 70, "VGND"), (80, 0, q)])
+        [(-80, -20, d), (-80, 20, "CLK"), (0, -70, "VPWR"), (40, -70, "VPWR"), (0, 70, "VGND"), (40, 70, "VGND"), (80, 0, q)])
 
 # word rows
 for k in range(words):

@@ -13,6 +13,8 @@ C {devices/ipin.sym} -240 -400 0 0 {name=p1 lab=D}
 C {devices/ipin.sym} -240 -360 0 0 {name=p2 lab=WP}
 C {devices/ipin.sym} -240 -320 0 0 {name=p3 lab=WPB}
 C {devices/iopin.sym} -240 -260 0 1 {name=p4 lab=VGND}
+C {devices/iopin.sym} -400 -260 0 1 {name=p7 lab=VNB}
+C {devices/iopin.sym} -400 -220 0 1 {name=p8 lab=VPB}
 C {devices/iopin.sym} -240 -220 0 1 {name=p5 lab=VPWR}
 C {devices/opin.sym} -160 -160 0 0 {name=p6 lab=Q}
 """
@@ -31,7 +33,7 @@ out = [head.rstrip("\n")]
 label = 0
 for name, kind, x, y, drain, gate, source in devices:
     model = "pfet_01v8" if kind == "p" else "nfet_01v8"
-    body = "VPWR" if kind == "p" else "VGND"
+    body = "VPB" if kind == "p" else "VNB"
     out.append(f"C {{sky130_fd_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nL=0.15\nW=0.42\nnf=1\nmult=1\nmodel={model}\nspiceprefix=X\n}}")
     # pfet: source on top (y-30), drain below (y+30); nfet: drain on top
     if kind == "p":

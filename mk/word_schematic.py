@@ -50,15 +50,15 @@ def tap(x, name):
     sym("inlat__tap_1/inlat__tap_1.sym", x, 0, name, [(0, -50, "VPWR"), (0, 50, "VGND")])
 tap(0, "xtap0")
 sym("inlat__pgen_1/inlat__pgen_1.sym", 300, 0, "xpulse",
-    [(-80, -10, "CLK"), (-80, 10, "EN"), (0, -60, "VPWR"), (0, 60, "VGND"), (80, -10, "WP"), (80, 10, "WPB")])
+    [(-80, -10, "CLK"), (-80, 10, "EN"), (0, -60, "VPWR"), (40, -60, "VPWR"), (0, 60, "VGND"), (40, 60, "VGND"), (80, -10, "WP"), (80, 10, "WPB")])
 x = 600
 for i in range(bits):
     if i in (3, 7):
         tap(x, f"xtap{1 if i == 3 else 2}")
         x += 200
     sym("inlat__latch_1/inlat__latch_1.sym", x, 0, f"xlatch{i}",
-        [(-80, -20, f"D{i}"), (-80, 0, "WP"), (-80, 20, "WPB"), (0, -70, "VPWR"), (0, 70, "VGND"), (80, 0, f"Q{i}")])
+        [(-80, -20, f"D{i}"), (-80, 0, "WP"), (-80, 20, "WPB"), (0, -70, "VPWR"), (40, -70, "VPWR"), (0, 70, "VGND"), (40, 70, "VGND"), (80, 0, f"Q{i}")])
     sym("inlat__rdrv_1/inlat__rdrv_1.sym", x + 300, 0, f"xread{i}",
-        [(-80, -10, f"Q{i}"), (-80, 10, "SELB"), (0, -60, "VPWR"), (0, 60, "VGND"), (80, 0, f"Z{i}")])
+        [(-80, -10, f"Q{i}"), (-80, 10, "SELB"), (0, -60, "VPWR"), (40, -60, "VPWR"), (0, 60, "VGND"), (40, 60, "VGND"), (80, 0, f"Z{i}")])
     x += 600
 print(schematic.text())

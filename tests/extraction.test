@@ -109,5 +109,55 @@ test extraction-netgen-missing "a missing netgen output fails" -body {
     study netgen [file join $scratch none.out]
 } -result {1 {netgen: none.out: FAIL, no netgen output none.out}}
 
+# every leaf matched as a cell: netgen's lvs of a row of two buffer leaves
+# and an empty tap, with the buffer named in -noflatten unless flatten is set
+proc compare_row {layout schematic {flatten 0}} {
+    global cases scratch kit_setup
+    set out [file join $scratch ${layout}_$schematic.out]
+    file delete $out
+    set options [expr {$flatten ? {} : [list -noflatten=inlat_case_buf]}]
+    exec netgen -batch lvs "[file join $cases row_$layout.spice] inlat_case_row" \
+        "[file join $cases row_$schematic.spice] inlat_case_row" $kit_setup $out {*}$options >/dev/null 2>@1
+    return $out
+}
+
+proc judge_row {out schematic} {
+    global cases
+    return [study netgen --cells --empty inlat_case_tap --netlist [file join $cases row_$schematic.spice] $out]
+}
+
+test extraction-cells-match "a row whose leaves match as cells passes, with its empty tap flattened" -body {
+    judge_row [compare_row layout schematic] schematic
+} -result {0 {netgen: layout_schematic.out: match, every cell (flattened inlat_case_tap, which holds no device)}}
+test extraction-cells-extra-port "a leaf with one extra port fails" -body {
+    judge_row [compare_row port schematic] schematic
+} -result {1 {netgen: port_schematic.out: FAIL, Subcell(s) failed matching.}}
+test extraction-cells-altered "a leaf whose extra port netgen drops when it may flatten fails" -body {
+    judge_row [compare_row port schematic 1] schematic
+} -result {1 {netgen: port_schematic.out: FAIL, not every cell matched: Netlists match uniquely with port errors.; Cell pin lists for inlat_case_buf and inlat_case_buf altered to match.}}
+test extraction-cells-flattened "an output in which netgen flattened a leaf fails, though the top matches" -body {
+    judge_row [compare_row well bodies_tied 1] bodies_tied
+} -result {1 {netgen: well_bodies_tied.out: FAIL, not every cell matched: Netlists do not match.; flattened inlat_case_buf}}
+test extraction-cells-flattened-plain "the plain judge passes that output and names the flattened leaf" -body {
+    study netgen [compare_row well bodies_tied 1]
+} -result {0 {netgen: well_bodies_tied.out: match (netgen flattened inlat_case_buf for not matching)}}
+test extraction-cells-tap-unlisted "a flattened tap that is not named empty fails" -body {
+    study netgen --cells [compare_row layout schematic]
+} -result {1 {netgen: layout_schematic.out: FAIL, not every cell matched: flattened inlat_case_tap}}
+test extraction-cells-tap-device "a cell named empty that holds a device fails" -body {
+    judge_row [compare_row layout schematic] tap_device
+} -result {1 {netgen: FAIL, inlat_case_tap holds XM1 in row_tap_device.spice, so it is no empty cell}}
+test extraction-cells-empty-alone "a cell named empty with no netlist to show it fails" -body {
+    study netgen --cells --empty inlat_case_tap [compare_row layout schematic]
+} -result {1 {netgen: FAIL, --empty needs the --netlist that shows the cells hold no device}}
+test extraction-cells-cut "an output cut short fails" -body {
+    set data [read_text [compare_row layout schematic]]
+    write_text [file join $scratch row_cut.out] [string range $data 0 [expr {[string length $data] * 3 / 4}]]
+    judge_row [file join $scratch row_cut.out] schematic
+} -result {1 {netgen: row_cut.out: FAIL, no final result; the output is cut short or not netgen's}}
+test extraction-cells-missing "a missing output fails" -body {
+    judge_row [file join $scratch none.out] schematic
+} -result {1 {netgen: none.out: FAIL, no netgen output none.out}}
+
 unset cases python scratch kit_setup
 cleanupTests

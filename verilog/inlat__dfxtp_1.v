@@ -6,6 +6,10 @@ module inlat__dfxtp_1 (
     input D,
     output reg Q,
     inout VGND,
+`ifdef USE_POWER_PINS
+    inout VNB,
+    inout VPB,
+`endif
     inout VPWR
 );
     always @(posedge CLK)

@@ -7,6 +7,10 @@ module inlat__pgen_1 (
     input CLK,
     input EN,
     inout VGND,
+`ifdef USE_POWER_PINS
+    inout VNB,
+    inout VPB,
+`endif
     inout VPWR,
     output reg WP,
     output WPB

@@ -5,6 +5,10 @@ module inlat__dfxtp_2 (
     input D,
     output reg Q,
     inout VGND,
+`ifdef USE_POWER_PINS
+    inout VNB,
+    inout VPB,
+`endif
     inout VPWR
 );
     always @(posedge CLK)

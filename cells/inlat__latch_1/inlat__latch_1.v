@@ -6,6 +6,10 @@ module inlat__latch_1 (
     input WPB,
     output reg Q,
     inout VGND,
+`ifdef USE_POWER_PINS
+    inout VNB,
+    inout VPB,
+`endif
     inout VPWR
 );
     // WP and WPB are a complementary pair; other codes are not legal

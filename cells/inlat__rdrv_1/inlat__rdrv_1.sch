@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-N 20 -200 120 -200 {lab=VPWR}
-N 20 -60 120 -60 {lab=VGND}
+N 20 -200 120 -200 {lab=VPB}
+N 20 -60 120 -60 {lab=VNB}
 N 20 -360 20 -230 {lab=VPWR}
 N 20 -170 20 -130 {lab=sel}
 N 20 -130 20 -90 {lab=sel}
 N 20 -30 20 100 {lab=VGND}
-N 320 -300 420 -300 {lab=VPWR}
-N 320 -200 420 -200 {lab=VPWR}
-N 320 -60 420 -60 {lab=VGND}
-N 320 40 420 40 {lab=VGND}
+N 320 -300 420 -300 {lab=VPB}
+N 320 -200 420 -200 {lab=VPB}
+N 320 -60 420 -60 {lab=VNB}
+N 320 40 420 40 {lab=VNB}
 N 320 -360 320 -330 {lab=VPWR}
 N 320 -270 320 -230 {lab=m}
 N 320 -170 320 -130 {lab=Z}
@@ -29,6 +29,8 @@ N 20 100 320 100 {lab=VGND}
 C {devices/ipin.sym} -120 -260 0 0 {name=p1 lab=A}
 C {devices/ipin.sym} -120 -230 0 0 {name=p2 lab=SELB}
 C {devices/iopin.sym} -40 100 0 1 {name=p3 lab=VGND}
+C {devices/iopin.sym} -400 100 0 1 {name=p6 lab=VNB}
+C {devices/iopin.sym} -400 140 0 1 {name=p7 lab=VPB}
 C {devices/iopin.sym} -40 -360 0 1 {name=p4 lab=VPWR}
 C {devices/opin.sym} 380 -130 0 0 {name=p5 lab=Z}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M1
@@ -45,7 +47,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -200 0 1 {name=l6 lab=VPWR}
+C {devices/lab_pin.sym} 120 -200 0 1 {name=l6 lab=VPB}
 C {devices/lab_pin.sym} -20 -200 0 0 {name=l7 lab=SELB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=M4
 L=0.15
@@ -61,7 +63,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 120 -60 0 1 {name=l8 lab=VGND}
+C {devices/lab_pin.sym} 120 -60 0 1 {name=l8 lab=VNB}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l9 lab=SELB}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M2
 L=0.15
@@ -77,7 +79,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -300 0 1 {name=l10 lab=VPWR}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l10 lab=VPB}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l11 lab=SELB}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M3
 L=0.15
@@ -93,7 +95,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -200 0 1 {name=l12 lab=VPWR}
+C {devices/lab_pin.sym} 420 -200 0 1 {name=l12 lab=VPB}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l13 lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=M6
 L=0.15
@@ -109,7 +111,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -60 0 1 {name=l14 lab=VGND}
+C {devices/lab_pin.sym} 420 -60 0 1 {name=l14 lab=VNB}
 C {devices/lab_pin.sym} 280 -60 0 0 {name=l15 lab=A}
 C {sky130_fd_pr/nfet_01v8.sym} 300 40 0 0 {name=M5
 L=0.15
@@ -125,7 +127,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 40 0 1 {name=l16 lab=VGND}
+C {devices/lab_pin.sym} 420 40 0 1 {name=l16 lab=VNB}
 C {devices/lab_pin.sym} 280 40 0 0 {name=l17 lab=sel}
 C {devices/lab_pin.sym} 320 -250 0 0 {name=l18 lab=m}
 C {devices/lab_pin.sym} 320 -10 0 0 {name=l19 lab=k}

@@ -11,7 +11,7 @@
 * edge to the late copy's falling edge while EN is high
 * lossless ltra lines stand in for t lines, because the t element of
 * ngspice 45 reads freed memory on the bench's second transient run
-.subckt inlat__pgen_1 CLK EN VGND VPWR WP WPB
+.subckt inlat__pgen_1 CLK EN VGND VNB VPB VPWR WP WPB
 odelay CLK VGND late VGND line_300
 rlate late VGND 50
 bwp WP VGND v = min(min(v(VPWR) - v(CLK), v(late)), v(EN))
@@ -25,7 +25,7 @@ bwpb WPB VGND v = v(VPWR) - v(WP)
 * the window follows WP and WPB linearly over their swing instead of switching
 * at half VDD. A time step across the crossing then cannot change the written
 * charge, and with symmetric ramps the window's integral is the 50% width.
-.subckt inlat__latch_1 D WP WPB VGND VPWR Q
+.subckt inlat__latch_1 D WP WPB VGND VNB VPB VPWR Q
 bwindow window VGND v = max(0, min(1, min(v(WP), v(VPWR) - v(WPB)) / v(VPWR)))
 bwrite VGND state i = 1p * v(window) * v(VPWR) / 2 * (max(tanh((v(D) - v(state)) / 10m), 0) / 200p + min(tanh((v(D) - v(state)) / 10m), 0) / 200p)
 cstate state VGND 1p
@@ -33,6 +33,6 @@ rstate state VGND 1T
 bq Q VGND v = v(state)
 .ends inlat__latch_1
 
-.subckt inlat__rdrv_1 A SELB VGND VPWR Z
+.subckt inlat__rdrv_1 A SELB VGND VNB VPB VPWR Z
 cinput A VGND 2f
 .ends inlat__rdrv_1

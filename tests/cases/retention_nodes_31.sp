@@ -7,7 +7,7 @@
 * VDD and are fully open a quarter of VDD further, so the phases never
 * overlap. While CLK is high, second is discharged when master, a copy of
 * first, is high.
-.subckt inlat__dfxtp_1 CLK D VGND VPWR Q
+.subckt inlat__dfxtp_1 CLK D VGND VNB VPB VPWR Q
 blow low VGND v = max(0, min(1, 2 - 4 * v(CLK) / v(VPWR)))
 bhigh high VGND v = max(0, min(1, 4 * v(CLK) / v(VPWR) - 2))
 bmaster VGND master i = 10m * v(low) * (v(VPWR) - v(D) - v(master))
@@ -27,7 +27,7 @@ rleak_first first VGND 48meg
 rleak_third third VGND 24meg
 .ends inlat__dfxtp_1
 
-.subckt inlat__dfxtp_2 CLK D VGND VPWR Q
+.subckt inlat__dfxtp_2 CLK D VGND VNB VPB VPWR Q
 blow low VGND v = max(0, min(1, 2 - 4 * v(CLK) / v(VPWR)))
 bhigh high VGND v = max(0, min(1, 4 * v(CLK) / v(VPWR) - 2))
 bmaster VGND master i = 10m * v(low) * (v(VPWR) - v(D) - v(master))
@@ -45,7 +45,7 @@ rthird third VGND 1T
 bq Q VGND v = v(VPWR) - v(third)
 .ends inlat__dfxtp_2
 
-.subckt inlat__latch_1 D WP WPB VGND VPWR Q
+.subckt inlat__latch_1 D WP WPB VGND VNB VPB VPWR Q
 cinput D VGND 1f
 rq Q VGND 1meg
 .ends inlat__latch_1

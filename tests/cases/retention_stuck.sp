@@ -6,7 +6,7 @@
 * stop 6, after the first edge after stop 5 and the second after stop 6.
 * That is 4 errors in stops 1 to 4 and 3 in the long stops.
 
-.subckt inlat__dfxtp_1 CLK D VGND VPWR Q
+.subckt inlat__dfxtp_1 CLK D VGND VNB VPB VPWR Q
 rfirst first VGND 1k
 rsecond second VGND 1k
 rthird third VGND 1k
@@ -18,7 +18,7 @@ rq Q VGND 1k
 * VDD and are fully open a quarter of VDD further, so the phases never
 * overlap. While CLK is high, second is discharged when master, a copy of
 * first, is high.
-.subckt inlat__dfxtp_2 CLK D VGND VPWR Q
+.subckt inlat__dfxtp_2 CLK D VGND VNB VPB VPWR Q
 blow low VGND v = max(0, min(1, 2 - 4 * v(CLK) / v(VPWR)))
 bhigh high VGND v = max(0, min(1, 4 * v(CLK) / v(VPWR) - 2))
 bmaster VGND master i = 10m * v(low) * (v(VPWR) - v(D) - v(master))
@@ -36,7 +36,7 @@ rthird third VGND 1T
 bq Q VGND v = v(VPWR) - v(third)
 .ends inlat__dfxtp_2
 
-.subckt inlat__latch_1 D WP WPB VGND VPWR Q
+.subckt inlat__latch_1 D WP WPB VGND VNB VPB VPWR Q
 cinput D VGND 1f
 rq Q VGND 1meg
 .ends inlat__latch_1

@@ -1,5 +1,5 @@
 * stand-in for the leakage tests: a flop whose Q is tied to VGND, so it loses every stored 1
-.subckt inlat__dfxtp_1 CLK D VGND VPWR Q
+.subckt inlat__dfxtp_1 CLK D VGND VNB VPB VPWR Q
 r_Q Q VGND 1k
 c_D D VGND 1f
 c_CLK CLK VGND 1f
