@@ -80,6 +80,7 @@ After detailed placement, ``filler_placement inlat__tap_1`` fills every gap, bec
 
 The power grid follows every row rail with met1 at 0.48 um, and joins the rails to met4 stripes 1.6 um wide on a 13.8 um pitch through via stacks.
 The met4 stripes run to the die edge and are the VPWR and VGND pins.
+The global connections join every VPWR and VPB pin to VPWR and every VGND and VNB pin to VGND, as the taps join the wells in the layout.
 Signals are routed on met1 to met5, with ``detailed_route -or_seed 1``.
 The script stops with exit status 1 when the detailed-route report (``build/block/route.drc``) holds a violation, and with an error when that report is missing or holds a line that is not part of a violation entry (``block/violations.tcl``, tested in ``tests/block.test``).
 It writes ``inlat_cells_block.odb``, ``.def`` and a short summary.

@@ -3,6 +3,9 @@ Leaf cells
 
 The leaf cells are drawn in the ``inlat7t`` row template, whose site is 0.46 um wide and 2.38 um high, and whose numbers are given in Row template.
 VGND and VPWR run on met1 rails along the bottom and top edges, and every signal pin is an li1 square on the pin grid.
+Every leaf but the tap also has the body pins of the kit's cells, VPB on its n-well and VNB on its p-well, each labelled on a 0.17 um square at the left end of the top or bottom edge.
+The schematic ties the pfet bodies to VPB and the nfet bodies to VNB, and a row ties every VPB to VPWR and every VNB to VGND through its taps.
+Without them the extraction of a tapless leaf would give its n-well and the substrate as two ports that the schematic lacks, and netgen would flatten the leaf before matching the row (Macro, Extraction study).
 A pin's position is given by its site column (counted from 0 at the left edge) and its track row (1 to 5).
 Each cell has an xschem schematic, which is the source of truth, and a Magic script that draws the layout against it.
 The devices are nfet_01v8 and pfet_01v8 with L = 0.15 um and W of at least 0.42 um.
@@ -47,6 +50,14 @@ WP and WPB must always be complementary, which the sign-off configuration states
      - supply
      - ground
      - bottom rail
+   * - VPB
+     - body
+     - n-well of the pfets, tied to VPWR in a row
+     - n-well, top left corner
+   * - VNB
+     - body
+     - p-well of the nfets, tied to VGND in a row
+     - p-well, bottom left corner
 
 Q is the storage node itself.
 A transmission gate (MN1 on WP, MP1 on WPB) joins it to D, and an inverter (MN4, MP4) makes its complement inverse.
@@ -97,6 +108,14 @@ An internal inverter makes sel, the complement of SELB, for the tri-state stack.
      - supply
      - ground
      - bottom rail
+   * - VPB
+     - body
+     - n-well of the pfets, tied to VPWR in a row
+     - n-well, top left corner
+   * - VNB
+     - body
+     - p-well of the nfets, tied to VGND in a row
+     - p-well, bottom left corner
 
 .. list-table::
    :header-rows: 1
@@ -159,6 +178,14 @@ With EN low it gives none, whatever CLK does.
      - supply
      - ground
      - bottom rail
+   * - VPB
+     - body
+     - n-well of the pfets, tied to VPWR in a row
+     - n-well, top left corner
+   * - VNB
+     - body
+     - p-well of the nfets, tied to VGND in a row
+     - p-well, bottom left corner
 
 CLK drives an inverter (ckb) and a delay chain of two stacked inverters, four devices in series in the first stage and five in the second, whose output dly follows CLK late.
 A three-input NAND of ckb, dly and EN is low from the falling edge of CLK until dly falls, and drives WP through an inverter of two 0.865/0.45 um fingers.
@@ -243,6 +270,14 @@ They capture the address, data and write enable of the register file, and drive 
      - supply
      - ground
      - bottom rail
+   * - VPB
+     - body
+     - n-well of the pfets, tied to VPWR in a row
+     - n-well, top left corner
+   * - VNB
+     - body
+     - p-well of the nfets, tied to VGND in a row
+     - p-well, bottom left corner
 
 Each flop has three dynamic stages and an output inverter.
 While CLK is low the first stage is transparent and its node first is the complement of D, the second-stage node second is precharged high, and the third-stage node third holds the complement of Q.

@@ -59,12 +59,17 @@ The decks run one thread each in their own folders under ``build/characterise``,
    * - Leakage
      - at the DC operating point in each listed state, with a gmin of 1e-15 S; for a latch or flop the state is first reached in a transient, the operating point starts from every node's level at its end, and a point whose stored output is more than 10% of VDD off the state's level fails the run; a state that the operating point cannot hold is held in a quiet transient instead (see below)
 
+Each deck ties the cell's VPB to VPWR and its VNB to VGND, as a row does, so that the charge and leakage that pass through the bodies count in VPWR's energy and leakage.
+Rebuilt with the body pins at 4427508, the three libraries hold every figure of those committed at 5e3a131, when the schematics tied the bodies to VPWR and VGND, to the last digit.
 Transients run with the integration and tolerances of the sign-off's own decks (gear, trtol 0.15, reltol 0.001) and a largest step of 10 ps; with ngspice's default trapezoidal steps the fastest output edges came out 2 to 3 ps slow.
 No run draws a random number.
 ngspice 45 now and then stops a transient with "timestep too small" where a PWL corner lies on a sum of its largest steps, so a run that stops short is repeated with 7 ps and then 3 ps steps.
 
 Cells
 -----
+
+Every cell but inlat__tap_1 has the pg_pin groups of the kit's cells: VPWR and VGND as primary power and ground, with VPB and VNB as their bias pins, and VPB and VNB of type nwell and pwell on the device layer.
+The header gives all four a voltage_map.
 
 inlat__latch_1 is a latch on the pair WP and WPB, with ``WP&!WPB`` as enable, and WPB moves with WP in every run.
 Its D to Q arc is taken with the latch open, its WP to Q arc as the latch opens, and its setup and hold against the falling edge of WP.
@@ -77,6 +82,7 @@ Verilog
 -------
 
 ``mk/verilog.tcl`` writes ``verilog/NAME.v`` from the functional model ``cells/NAME/NAME.v`` and the typical library, with a specify block whose delays, setup, hold and width checks each name the Liberty entry they come from: delays at the third slew and load (0.04 ns, 2.5 fF), constraints at the second slews (0.05 ns).
+As in the kit's models, the body ports VPB and VNB are ports only under ``USE_POWER_PINS``, while VPWR and VGND are always ports.
 A negative setup or hold is written as 0, because the standard allows a negative limit only in ``$setuphold`` and ``$recrem``, and its comment keeps the Liberty value.
 inlat__pgen_1 sets WP at the falling CLK edge and clears it after the pulse width, and its CLK to WP and WPB paths delay each edge as the library gives them.
 ``tests/verilog.test`` holds every figure of the specify blocks to the Liberty entry that its comment names.

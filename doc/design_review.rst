@@ -4,6 +4,7 @@ Design review
 Before any design work the plan was reviewed by reviewers who had no part in it, and every finding R1 to R10 and M1 to M5 was fixed in the plan.
 The cases C1 to C4 come from a second reading of the plan, the finding D1 from drawing the first leaves, and A1 from a review of the changed plan.
 The two minor points on tap distance and latch timing and the findings S1 to S4 come from the review of the core, read-back and routed-block plan, and L1 from the second simulations of the library.
+E1 comes from the extraction study of the core, and B4 from the review of the body pins, top level and CI budget.
 Their rules are written into the cell descriptions, and each stays on the pending list until the part that it concerns exists.
 The table keeps each failing case with its severity, its fix and the test or run that covers it.
 
@@ -30,7 +31,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - ``flatten -dotoplabels`` keeps only the top cell's labels, so a stray label in a leaf never reaches the flat netlist and the planned fault is never caught.
      - serious
      - The fault plants a port label on an inner net, which the leaf's LVS and the hierarchical against schematic comparison catch. A label audit checks that every label in a leaf is a port of its xschem symbol.
-     - Fault leaf_label (a port label on the inner net inverse of inlat__latch_1) fails the leaf's lvs in ``signoff run signoff/inlat_cells.toml --only faults`` and ``make label-audit`` in ``signoff run signoff/inlat_rf8x8.toml --only faults``, both at 2dad885; the audit's cases are in ``tests/readback.test``. It passes the hierarchical against schematic comparison, because netgen flattens every leaf that has transistors before it matches (Macro, Extraction study), so that entry stands on the pending list as inlat_rf8x8:faults:leaf_label_hier, with body pins on the leaves as plan:miss:leaf_body_pins.
+     - Fault leaf_label (a port label on the inner net inverse of inlat__latch_1) fails all three of its checks: the leaf's lvs in ``signoff run signoff/inlat_cells.toml --only faults``, and ``make label-audit`` and ``make hier-schematic`` in ``signoff run signoff/inlat_rf8x8.toml`` (entries leaf_label_audit and leaf_label_hier), all three at 4427508, which added the body pins of E1. The audit's cases are in ``tests/readback.test``.
    * - R4, capacitance nets cannot be paired
      - After ``flatten -dotoplabels`` only the 23 macro pins keep their names, so pairing by name gives hundreds of misses or compares only 23 nets.
      - serious
@@ -140,7 +141,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - If the digest audit stopped ``make``, the duplicate-name fault would leave no new read-back, so lvs would judge the old clean layout or the build would fail, which counts as no catch. A label audit in the build would stop the label fault in the same way, before the hierarchical comparison runs.
      - serious
      - The read-back always finishes and saves, because Magic keeps the first definition of a name. The digest audit, the label audit and the scan of the read are separate targets, and each fault has one entry for each check that it must fail.
-     - Duplicate-name part: the entries duplicate_gds_name (``make digest-audit``), duplicate_gds_name_lvs (the core's lvs on the read-back) and duplicate_gds_name_scan (``make read-scan``), all caught in ``signoff run signoff/inlat_rf8x8.toml --only faults`` at 90bfdcd, and the case readback-read-duplicate in ``tests/readback.test``, in which a library with two leaves of one name is read to the end and fails the scan. Label part: the label audit and the extraction are separate targets, so the leaf_label fault reaches both; its entries leaf_label_audit and leaf_label_hier each run their own target, and the first is caught (the second is not, see R3).
+     - Duplicate-name part: the entries duplicate_gds_name (``make digest-audit``), duplicate_gds_name_lvs (the core's lvs on the read-back) and duplicate_gds_name_scan (``make read-scan``), all caught in ``signoff run signoff/inlat_rf8x8.toml --only faults`` at 90bfdcd, and the case readback-read-duplicate in ``tests/readback.test``, in which a library with two leaves of one name is read to the end and fails the scan. Label part: the label audit and the extraction are separate targets, so the leaf_label fault reaches both; its entries leaf_label_audit and leaf_label_hier each run their own target, and both are caught (R3, E1).
    * - S2, parasitic netlists fail netgen on every clean build
      - The core's hierarchical netlist holds about 6,000 plain capacitors and the xschem netlist none, and the kit's netgen setup ignores no capacitor, so the two can never match.
      - serious
@@ -156,3 +157,13 @@ The table keeps each failing case with its severity, its fix and the test or run
      - serious
      - The core bench writes and reads all 48 cycles in one transient per corner, so the models load once, and gives way to the macro's pattern benches when they land. Every landing gives its CI time on 2 cores, and a time past 45 minutes is a listed miss.
      - The core bench's deck ran 7 min 13 s at tt and 5 min 21 s at ss on the core of 40d57bf (Macro, Sign-off of the core), and its spec check 470 s in CI. ``.ci/run`` on a clean clone of c3e035c under ``taskset -c 0,1`` took 1960 s.
+   * - E1, leaves flattened in the hierarchical comparison
+     - The tapless leaves tied their bodies to VPWR and VGND in the schematic, so each leaf with devices extracted with its n-well and the substrate as two ports more than its schematic. netgen flattened every such leaf before matching the word row and the core, and the port label of the leaf_label fault vanished in the flattening, so the fault passed ``make hier-schematic``.
+     - serious
+     - Every leaf but the tap has the body pins VPB (n-well) and VNB (p-well) of the kit's cells in its schematic, symbol, layout, LEF, Liberty and Verilog, and the rows tie them to VPWR and VGND. ``make hier-schematic`` runs netgen with ``-noflatten`` naming every leaf that holds devices, and its judge fails on a cell that does not match or that netgen flattened, the empty tap excepted.
+     - The fault leaf_label's three entries, caught at 4427508 (R3). The judge's ten cases in ``tests/extraction.test``: a clean row, a leaf with one extra port with and without ``-noflatten``, a flattened leaf under a matching top, a flattened tap not named empty, a tap named empty that holds a device or has no netlist, and an output cut short or missing.
+   * - B4, ``-noflatten`` only where netgen can keep the leaves
+     - netgen can keep a leaf unflattened only where both netlists hold it as a subcircuit with the same ports: the tap holds no device and has no subcircuit in the extraction, the parasitic netlists give every leaf its inner nodes as ports, and the hierarchical netlist against the flat one has no leaf on the flat side.
+     - minor
+     - ``-noflatten`` is given to the hierarchical against schematic comparison alone, with every leaf but the tap. The tap's empty subcircuit may be flattened, and the judge checks that it holds no device. The hierarchical against flat comparison and the two parasitic ones keep their final result as the judge.
+     - ``make hier-schematic`` (judged with ``--cells --empty inlat__tap_1``), ``make hier-flat``, ``make hier-flat-c`` and ``make hier-schematic-c`` in ``make study``, and the case extraction-cells-tap-device in ``tests/extraction.test``.

@@ -41,7 +41,7 @@ It is the first level of the macro.
    * - VPWR, VGND
      - supply
      - met1 rails
-     - power and ground
+     - power and ground, to which the row ties the body pins VPB and VNB of every leaf
 
 The row is 119 sites wide, 54.74 um by 2.38 um.
 A run of ``signoff run signoff/inlat_rf8x8.toml`` prints 157.64 um2 for it, its bounding box with the n-well's reach and the rails.
@@ -161,7 +161,7 @@ Until they are, the core takes each word's EN and SELB at its left edge, as the 
    * - VPWR, VGND
      - supply
      - met4 stripes over the full height
-     - power and ground
+     - power and ground, to which the rows tie the body pins VPB and VNB of every leaf
 
 The core is 119 sites wide and 25.16 um high, 54.74 um by 25.16 um or 1377.3 um2.
 A run of ``signoff run signoff/inlat_rf8x8.toml`` prints 1414.4 um2 for it, its bounding box with the n-well's reach and the rails.
@@ -375,6 +375,12 @@ On 2dad885, every one of the nine cells (the six leaves, the word row, the core 
 
 Four comparisons run netgen with a setup file and judge its final result, which must read "Circuits match uniquely." (``inlat/extraction.py netgen``).
 An output without a final result, any other result, or a missing output fails.
+The hierarchical netlist against the xschem netlist is also judged cell by cell.
+netgen runs it with ``-noflatten`` naming every leaf that holds devices (``DEVICE_LEAVES`` in the Makefile, every leaf but the tap), so that a leaf that does not match fails instead of being flattened into its parent.
+The judge (``--cells``) then fails on any cell whose netlists do not match uniquely, whose pin lists are not equivalent or were altered to match, and on any cell that netgen flattened.
+The one exception is the tap, which holds no device, so its extraction has no subcircuit and netgen flattens its empty one from the xschem netlist.
+The judge accepts that only for a cell named by ``--empty`` that holds no device in the xschem netlist that ``--netlist`` gives.
+The other three comparisons keep the final result alone, because netgen must flatten there: the hierarchical and flat netlists share no leaf, and in the parasitic netlists every leaf carries its inner nodes as ports.
 The parasitic pairs use ``mk/netgen_parasitic.tcl``, which sources the kit's setup and ignores every plain capacitor, so that the parasitic netlists are compared with nothing stripped from them.
 The kit's setup alone fails them with "Top level cell failed pin matching", because the xschem netlist holds no capacitor.
 The flat netlist against the xschem netlist is the lvs of the sign-off on the read-back core, and is not repeated.
@@ -392,9 +398,9 @@ The flat netlist against the xschem netlist is the lvs of the sign-off on the re
      - the kit's
      - match
    * - ``hier-schematic``
-     - hierarchical against ``build/spice/inlat_rf8x8_core.spice``
+     - hierarchical against ``build/spice/inlat_rf8x8_core.spice``, with ``-noflatten``
      - the kit's
-     - match, with the leaves flattened
+     - match, every leaf with devices matched as a cell
    * - ``hier-flat-c``
      - hierarchical against flat, with capacitors
      - ``mk/netgen_parasitic.tcl``
@@ -404,15 +410,14 @@ The flat netlist against the xschem netlist is the lvs of the sign-off on the re
      - ``mk/netgen_parasitic.tcl``
      - match, with the leaves flattened
 
-The leaves are tapless and their schematics tie the bodies to VPWR and VGND, so in the hierarchical netlist each leaf with transistors has two ports more than its schematic, its n-well and the substrate.
-netgen therefore finds that no leaf but the tap matches alone, flattens the others into the word row and the core, and matches those.
-A fault inside a leaf that only adds a port is lost in that flattening, and the leaf_label fault passes ``make hier-schematic``.
-That entry stands on the pending list as inlat_rf8x8:faults:leaf_label_hier, with the fix (body pins on every leaf, as the kit's cells have) as plan:miss:leaf_body_pins.
-The same fault fails the leaf's lvs in the cells configuration and the label audit.
+Every leaf with devices has the body pins VPB and VNB (Leaf cells), so its extraction has the ports of its schematic and netgen matches it as a cell in the word row and the core.
+Before the body pins, each such leaf extracted with its n-well and the substrate as two ports more than its schematic, netgen flattened it, and a port label left inside a leaf was lost in the flattening, so the leaf_label fault passed ``make hier-schematic``.
+That fault now fails the comparison ("Subcell(s) failed matching"), as well as the leaf's lvs in the cells configuration and the label audit.
 
 ``make study`` runs the report and the four comparisons, and ``make test`` runs it after the read-back's audits.
 On 2dad885 the whole study takes 6.9 s on eight cores, 5 s of it the extraction.
-``tests/extraction.test`` (17 cases) covers the report (an error, an explained and an unexplained missing terminal, two missing terminals, an explanation of a device that is not there, a line and a message that the parser does not know, an empty and a missing feedback file, a garbled file of explanations) and the reading of netgen's result on small buffers (a match, one net changed in both orders, capacitors under each setup, an output cut short and a missing one).
+``tests/extraction.test`` (27 cases) covers the report (an error, an explained and an unexplained missing terminal, two missing terminals, an explanation of a device that is not there, a line and a message that the parser does not know, an empty and a missing feedback file, a garbled file of explanations) and the reading of netgen's result on small buffers (a match, one net changed in both orders, capacitors under each setup, an output cut short and a missing one).
+The cell-by-cell judge runs netgen on a row of two buffer leaves and an empty tap: a clean pair passes, a leaf with one extra port fails with ``-noflatten``, and fails too where netgen may flatten and instead drops the port, an output in which netgen flattened a leaf fails though its top matches, a flattened tap that is not named empty fails, as does one named empty that holds a device or with no netlist to show it, and an output cut short or missing fails.
 
 Sign-off of the core
 ~~~~~~~~~~~~~~~~~~~~

@@ -42,6 +42,9 @@ The numbers below are those held in the namespace ``inlat::template`` of the Tcl
    * - Pins
      - li1 squares of 0.17 um centred on x = 0.23 + 0.46 i, y = 0.17 + 0.34 j, with j = 1 to 5.
        Rows 0 and 6 would touch the li1 rails and are refused.
+   * - Body pins
+     - VPB, a port label on the n-well, and VNB, a port label on a pwell square, each 0.17 um square and centred on x = 0.23 um at the top and bottom edge, in every leaf but the tap.
+       Magic writes them to GDS as the n-well and substrate pin layers (64/16 and 122/16), and ``inlat::layout::frame`` draws them wherever the schematic has the ports.
    * - Taps
      - inlat__tap_1, one site wide.
        At most 56 sites (25.76 um) lie between taps, and at most 28 between a row's end and its nearest tap, so that every device is within 14 um of a tap of its well.
