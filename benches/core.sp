@@ -1,5 +1,7 @@
 inlat_rf8x8_core writes and reads back the walking one, the checkerboard and its inverse
 
+.option klu
+
 * clock: 10 ns period, first rising edge at 2 ns
 .param period=10n edge=60p first=2n
 

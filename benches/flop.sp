@@ -1,5 +1,7 @@
 inlat__dfxtp_1 and inlat__dfxtp_2 clock to Q into 5 fF
 
+.option klu
+
 * CLK rises at 2, 6 and 10 ns with 50 ps ramps; D rises at 3 ns and falls at
 * 7 ns, so the second edge takes a 1 and the third a 0
 .param ramp=50p period=4n

@@ -1,5 +1,7 @@
 inlat__pgen_1 write pulse on the word line of one core row
 
+.option klu
+
 * clock: 10 ns period, first rising edge at 2 ns
 .param period=10n edge=60p first=2n
 

@@ -1,5 +1,7 @@
 inlat__dfxtp_1 and inlat__dfxtp_2 retention with CLK stopped in either phase
 
+.option klu
+
 * clock phases and stops, D switched 100 ps after each rising edge
 .param ramp=50p phase=5n stop=24n long_stop=1u hold=100p
 .param flip=500n flip_back=750n

@@ -11,9 +11,14 @@ namespace eval inlat::characterise {
     variable loads {0.0005 0.0012 0.0025 0.005 0.01 0.02 0.04 0.08}
     variable constraint_slews {0.02 0.05 0.12 0.3 0.6}
 
-    # constraint searches: steps of bisection and the window searched, in ns
+    # constraint searches: steps of bisection and the window searched, in
+    # ns; each point but the first of a table starts from a guess from the
+    # points found before it, in a bracket of this many steps of the window's
+    # finest grid, unless search_guess is 0
     variable search_steps 10
     variable search_window {-0.5 1.0}
+    variable bracket_width 2
+    variable search_guess 1
 
     # the supplies that a cell's ports may name, and the rail that each body
     # pin is tied to, as the row ties it, so that body currents count in the

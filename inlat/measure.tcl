@@ -431,13 +431,20 @@ proc inlat::characterise::pwl_lets {times ramp test} {
 }
 
 # control lines of one search: the least offset at which the output ends
-# at value from test plus the nominal delay and push_out, searched from
-# window's upper end, which must work
-proc inlat::characterise::search_lines {cell clock data output style kind value clock_ramp data_ramp key row column vdd} {
+# at value from test plus the nominal delay and push_out. The offsets are
+# the 2^search_steps + 1 points of the window, and the window's upper end,
+# which must work, gives the nominal delay. Without a guess the search
+# bisects the whole window; with one (an ngspice expression of the points
+# found before, and the vectors that it needs), it brackets the guess with
+# bracket_width points and doubles the bracket away from a side that misses.
+# The lower end of the window is taken to fail untried in both, so both
+# find the same point where the output's pass or fail changes once.
+proc inlat::characterise::search_lines {cell clock data output style kind value clock_ramp data_ramp key row column vdd {guess {}}} {
     variable search_steps
     variable search_window
     variable push_out
     variable hold_share
+    variable bracket_width
     set trial [trial $style $kind $value $clock_ramp $data_ramp]
     set stop [dict get $trial stop]
     set test [dict get $trial test]
@@ -449,6 +456,8 @@ proc inlat::characterise::search_lines {cell clock data output style kind value 
         set low $clock_ramp
         set high [expr {$clock_ramp + 2.0e-9}]
     }
+    set last [expr {2 ** $search_steps}]
+    set spacing "([number $high] - ([number $low])) / $last"
 
     set plan [dict create $clock [dict get $trial clock] $data [dict get $trial data]]
     set alters [sources $cell $plan $vdd $stop $test]
@@ -468,6 +477,7 @@ proc inlat::characterise::search_lines {cell clock data output style kind value 
     } else {
         set check "let check = $reference"
     }
+    set found [found $key $row $column]
 
     set lines [list "let off = [number $high]"]
     lappend lines {*}$trial_lines
@@ -475,24 +485,80 @@ proc inlat::characterise::search_lines {cell clock data output style kind value 
         lappend lines "meas tran crossed when v($output)=$middle cross=last"
         lappend lines "let nominal = crossed - ($reference)"
     }
-    lappend lines $check $judge
+    lappend lines $check $judge "let trials = 1"
     lappend lines "if $good"
-    lappend lines "let lo = [number $low]" "let hi = [number $high]" "let step = 0"
-    lappend lines "while step < $search_steps"
-    lappend lines "let off = (lo + hi) / 2"
+    lappend lines "let lower = 0" "let upper = $last" "let phase = 2"
+    if {[llength $guess]} {
+        lassign $guess expression needed
+        set known {}
+        foreach vector $needed {
+            lappend known "($vector ge 0)"
+        }
+        lappend lines "if [join $known { and }]" \
+            "let width = $bracket_width" "let upper = $expression" \
+            "if upper lt 1" "let upper = 1" "end" "if upper gt $last" "let upper = $last" "end" \
+            "let lower = upper - width" "if lower lt 0" "let lower = 0" "end" \
+            "let phase = 0" "end"
+    }
+
+    # phase 0 tries the bracket's upper side, 1 its lower side, 2 bisects it
+    lappend lines "while phase lt 3"
+    lappend lines "if phase eq 0" "let probe = upper" "end" "if phase eq 1" "let probe = lower" "end" \
+        "if phase eq 2" "let probe = floor((lower + upper) / 2)" "end"
+    lappend lines "if probe eq $last" "let pass = 1" "else" \
+        "let off = [number $low] + probe * $spacing"
     lappend lines {*}$trial_lines $check $judge
-    lappend lines "if $good" "let hi = off" "else" "let lo = off" "end"
-    lappend lines "let step = step + 1" "end"
-    lappend lines "echo \"point $row $column $key \$&hi\""
+    lappend lines "let trials = trials + 1" "let pass = 0" "if $good" "let pass = 1" "end" "end"
+    lappend lines "if phase eq 2" "if pass" "let upper = probe" "else" "let lower = probe" "end" "end"
+    lappend lines "if phase eq 1" "if pass" "let upper = lower" "let width = 2 * width" "let lower = upper - width" \
+        "if lower lt 0" "let lower = 0" "end" "else" "let phase = 2" "end" "end"
+    lappend lines "if phase eq 0" "if pass" "let phase = 1" "else" "let lower = upper" "let width = 2 * width" \
+        "let upper = upper + width" "if upper gt $last" "let upper = $last" "end" "end" "end"
+    lappend lines "if (phase eq 1) and (lower eq 0)" "let phase = 2" "end"
+    lappend lines "if (phase eq 2) and (upper - lower le 1)" "let phase = 3" "end"
+    lappend lines "end"
+    lappend lines "let $found = upper" "let result = [number $low] + upper * $spacing"
+    lappend lines "echo \"point $row $column $key \$&result\""
     lappend lines "else" "echo \"point $row $column $key unreached\"" "end"
+    lappend lines "echo \"trials $row $column $key \$&trials\""
     return $lines
+}
+
+proc inlat::characterise::found {key row column} {
+    return found_${key}_${row}_$column
+}
+
+# the guess at a table point from the points found before it, as an ngspice
+# expression and the vectors that it needs: the plane through the three
+# neighbours before it where there are three, else a line through the two
+# before it in its row or column, else the one before it
+proc inlat::characterise::guess {key row column} {
+    if {$row > 0 && $column > 0} {
+        set vectors [list [found $key $row [expr {$column - 1}]] [found $key [expr {$row - 1}] $column] \
+                         [found $key [expr {$row - 1}] [expr {$column - 1}]]]
+        return [list "[lindex $vectors 0] + [lindex $vectors 1] - [lindex $vectors 2]" $vectors]
+    }
+    foreach {near far} [list [list $row [expr {$column - 1}]] [list $row [expr {$column - 2}]] \
+                            [list [expr {$row - 1}] $column] [list [expr {$row - 2}] $column]] {
+        if {[lindex $near 0] < 0 || [lindex $near 1] < 0} {
+            continue
+        }
+        if {[lindex $far 0] < 0 || [lindex $far 1] < 0} {
+            return [list [found $key {*}$near] [list [found $key {*}$near]]]
+        }
+        set vectors [list [found $key {*}$near] [found $key {*}$far]]
+        return [list "2 * [lindex $vectors 0] - [lindex $vectors 1]" $vectors]
+    }
+    return {}
 }
 
 # a whole constraint table (clock slews by data slews) for rise and fall
 proc inlat::characterise::search {cell corner clock data output style kind} {
     variable constraint_slews
+    variable search_guess
     set vdd [dict get $corner vdd]
     set lines {}
+    set found {}
     set row 0
     foreach clock_slew $constraint_slews {
         set column 0
@@ -506,8 +572,10 @@ proc inlat::characterise::search {cell corner clock data output style kind} {
                 if {[string match width* $kind]} {
                     set stored $value
                 }
+                set guess [expr {$search_guess ? [guess $key $row $column] : {}}]
                 lappend lines {*}[search_lines $cell $clock $data $output $style $kind $stored \
-                                      $clock_ramp $data_ramp $key $row $column $vdd]
+                                      $clock_ramp $data_ramp $key $row $column $vdd $guess]
+                lappend found [found $key $row $column]
             }
             incr column
             if {[string match width* $kind]} {
@@ -521,8 +589,11 @@ proc inlat::characterise::search {cell corner clock data output style kind} {
     # tran starts a new plot, so every vector of the loop is made before the
     # first tran, in the constant plot, where later lets change it
     set globals {}
-    foreach name {off lo hi step check nominal} {
+    foreach name {off check nominal trials lower upper phase width probe pass result} {
         lappend globals "let $name = 0"
+    }
+    foreach name $found {
+        lappend globals "let $name = -1"
     }
     for {set index 0} {$index < 6} {incr index} {
         lappend globals "let edge${index}a = 0" "let edge${index}b = 0"

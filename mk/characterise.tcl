@@ -191,7 +191,14 @@ dict for {job spec} $jobs {
     lappend runs [list $job [lindex $spec 0]]
 }
 set logs [pool $runs $workers]
-puts "characterise: [dict size $jobs] ngspice runs on $workers workers in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+set trials 0
+dict for {job log} $logs {
+    foreach {- count} [regexp -all -inline -line {^trials \d+ \d+ \w+ (\d+)\s*$} $log] {
+        incr trials $count
+    }
+}
+puts "characterise: [dict size $jobs] ngspice runs on $workers workers in [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] s,\
+    $trials transients in the constraint searches"
 
 # figures by corner and cell
 set figures [dict create]

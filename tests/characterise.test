@@ -65,34 +65,59 @@ test characterise-energy "supply energy less leakage, and C V squared on a rise"
 
 # the constraint search on stand-in flops whose setup is known: the least
 # working offset for D rising and for D falling, with the slower edge
-# first in one cell and second in the other
-proc standin_setup {name} {
+# first in one cell and second in the other; gives the log, run at the
+# given slews, from guesses or by plain bisection
+proc standin_log {name {slews {0.02}} {guess 1}} {
     global root cases
     set cell [inlat::characterise::read_cell [file join $cases standin_flop.cell]]
     set corner {name tt_025C_1v80 process tt vdd 1.8 temp 25 res typ cap typ}
-    set saved $inlat::characterise::constraint_slews
-    set inlat::characterise::constraint_slews {0.02}
+    set saved [list $inlat::characterise::constraint_slews $inlat::characterise::search_guess]
+    set inlat::characterise::constraint_slews $slews
+    set inlat::characterise::search_guess $guess
     try {
         set control [inlat::characterise::search $cell $corner CLK D Q edge setup]
     } finally {
-        set inlat::characterise::constraint_slews $saved
+        lassign $saved inlat::characterise::constraint_slews inlat::characterise::search_guess
     }
     set text [inlat::characterise::deck $name "$name setup" $corner [file join $cases standin_flop.spice] \
                   "[inlat::characterise::fixture $cell]\n$control"]
-    set folder [inlat::characterise::prepare [file join $root build tests characterise $name] $text]
+    set folder [inlat::characterise::prepare [file join $root build tests characterise $name-[llength $slews]-$guess] $text]
     set here [pwd]
     cd $folder
     try {
-        set log [exec ngspice -b deck.sp 2>@1]
+        return [exec ngspice -b deck.sp 2>@1]
     } finally {
         cd $here
     }
-    set points [inlat::characterise::parse $log 1 1 {rise fall} $name]
+}
+
+proc standin_setup {name} {
+    set points [inlat::characterise::parse [standin_log $name] 1 1 {rise fall} $name]
     set result {}
     foreach key {rise fall} {
         lappend result $key [format %.0f [expr {[dict get $points 0 0 $key] * 1e12}]]
     }
     return $result
+}
+
+# found offsets in ps and transients of each point of a two by two table,
+# as {row column key ps transients}
+proc standin_table {name slews guess} {
+    set log [standin_log $name $slews $guess]
+    set points [inlat::characterise::parse $log 2 2 {rise fall} $name]
+    set result {}
+    foreach {- row column key count} [regexp -all -inline -line {^trials (\d) (\d) (\w+) (\d+)$} $log] {
+        lappend result [list $row $column $key [format %.1f [expr {[dict get $points $row $column $key] * 1e12}]] $count]
+    }
+    return $result
+}
+
+proc offsets {table} {
+    return [lmap point $table {lrange $point 0 3}]
+}
+
+proc transients {table} {
+    return [tcl::mathop::+ {*}[lmap point $table {lindex $point 4}]]
 }
 
 # within 25%: the push-out test turns on the slave's first picoseconds,
@@ -110,6 +135,57 @@ test characterise-search-rise-slow "setup 554 ps rising and 277 ps falling" -bod
     set found [standin_setup standin_rise_slow]
     list [near [dict get $found rise] 554] [near [dict get $found fall] 277] $found
 } -match glob -result {1 1 *}
+
+# searches from the neighbours' guesses against plain bisection over the
+# window. The stand-in's switched currents make its push-out move by some
+# 10 to 20% between nearby offsets (see near), so the two may settle at
+# different offsets within that band. The data slew moves the setup by
+# some 100 ps between the columns, so the first guess of the second column
+# misses and its bracket widens, up with the slews ascending and down with
+# them descending.
+proc agree {table reference} {
+    set result 1
+    foreach point $table other $reference {
+        if {[lrange $point 0 2] ne [lrange $other 0 2] || ![near [lindex $point 3] [lindex $other 3]]} {
+            set result 0
+        }
+    }
+    return $result
+}
+
+proc point {table row column key} {
+    foreach point $table {
+        if {[lrange $point 0 2] eq [list $row $column $key]} {
+            return $point
+        }
+    }
+    error "no point $row $column $key"
+}
+
+test characterise-guess-fewer "guesses find the setups in fewer transients than bisection" -body {
+    set guessed [standin_table standin_rise_fast {0.02 0.3} 1]
+    set plain [standin_table standin_rise_fast {0.02 0.3} 0]
+    list [agree $guessed $plain] [transients $plain] [expr {[transients $guessed] < [transients $plain]}] \
+        [expr {[lrange [point $guessed 0 0 rise] 3 4] eq [lrange [point $plain 0 0 rise] 3 4]}]
+} -result {1 88 1 1}
+test characterise-guess-widen-up "a bracket below the setup widens upward and finds it" -body {
+    set guessed [standin_table standin_rise_fast {0.02 0.3} 1]
+    set plain [standin_table standin_rise_fast {0.02 0.3} 0]
+    set found [point $guessed 0 1 rise]
+    list [expr {[lindex [point $guessed 0 0 rise] 3] < [lindex $found 3]}] [expr {[lindex $found 4] > 4}] \
+        [near [lindex $found 3] [lindex [point $plain 0 1 rise] 3]]
+} -result {1 1 1}
+test characterise-guess-widen-down "a bracket above the setup widens downward and finds it" -body {
+    set guessed [standin_table standin_rise_fast {0.3 0.02} 1]
+    set plain [standin_table standin_rise_fast {0.3 0.02} 0]
+    set found [point $guessed 0 1 rise]
+    list [expr {[lindex [point $guessed 0 0 rise] 3] > [lindex $found 3]}] [expr {[lindex $found 4] > 4}] \
+        [near [lindex $found 3] [lindex [point $plain 0 1 rise] 3]] [agree $guessed $plain]
+} -result {1 1 1 1}
+test characterise-guess-unreached "a setup past the search window fails" -body {
+    catch {inlat::characterise::parse [standin_log standin_lagging {0.02 0.3} 1] 2 2 {rise fall} lagging} message
+    set message
+} -result {lagging: point 0 0: rise is 'unreached', not a number}
 
 # corners of a limits file
 test characterise-corners "corners with their passive corners" -body {

@@ -29,12 +29,16 @@ xword7 CLK EN7 SELB7 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 RBL0 RBL1 RBL2 RBL3
 .ends inlat_rf8x8_core
 
 * master follows D while CLK is low and Q follows master while CLK is high,
-* each through 10 mS into 10 fF
+* each through 10 mS into 10 fF; 1 Tohm gives each node a path to VGND at
+* the operating point, where the gated currents are zero and KLU finds the
+* matrix singular
 .subckt stand_in_flop CLK D VGND VPWR Q
 bmaster VGND master i = 10m * max(0, min(1, 2 - 4 * v(CLK) / v(VPWR))) * (v(D) - v(master))
 bslave VGND Q i = 10m * max(0, min(1, 4 * v(CLK) / v(VPWR) - 2)) * (v(master) - v(Q))
 cmaster master VGND 10f
+rmaster master VGND 1T
 cslave Q VGND 10f
+rslave Q VGND 1T
 .ends stand_in_flop
 
 * every bit drives with drive, but bit number bit drives with bit_drive and
@@ -57,5 +61,6 @@ xbit7 CLK EN SELB D7 Z7 VPWR VGND stand_in_bit drive={bit == 7 ? bit_drive : dri
 .subckt stand_in_bit CLK EN SELB D Z VPWR VGND drive=8.1u stuck=-1
 bwrite VGND state i = 10m * ({stuck} < 0 ? max(0, min(1, 2 - 4 * v(CLK) / v(VPWR))) * max(0, min(1, 4 * v(EN) / v(VPWR) - 2)) * (v(D) - v(state)) : {stuck} * v(VPWR) - v(state))
 cstate state VGND 10f
+rstate state VGND 1T
 bdrive VGND Z i = {drive} * max(0, min(1, 1 - v(SELB) / v(VPWR))) * tanh((v(VPWR) - v(state) - v(Z)) / 10m)
 .ends stand_in_bit

@@ -19,3 +19,13 @@ bslave VGND Q I=(v(n) - v(Q)) / 50k * (v(CLK) > 0.9 ? 1 : 0)
 cslave Q VGND 1f
 rslave Q VGND 1g
 .ends
+* the same with a master of 2 ns both ways, which the low phase of the
+* search trials cannot charge past the middle of the rail
+.subckt standin_lagging CLK D VGND VPWR Q
+bmaster VGND n I=(v(D) - v(n)) / 2meg * (v(CLK) < 0.9 ? 1 : 0)
+cmaster n VGND 1f
+rmaster n VGND 1g
+bslave VGND Q I=(v(n) - v(Q)) / 50k * (v(CLK) > 0.9 ? 1 : 0)
+cslave Q VGND 1f
+rslave Q VGND 1g
+.ends
