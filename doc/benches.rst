@@ -3,6 +3,8 @@ Benches
 
 The benches are plain ngspice decks in ``benches/``, each with a title line.
 ``signoff`` runs them on the extracted netlists at the corners of the configuration, supplies the models, ``vdd`` and the cells, and judges the figures that they print against the specification's rows.
+Every deck sets ``.option klu``, which cut the core bench's spec check in CI on two cores from 562 s (4d1785f) to 255 s (2e400e6).
+The figures of every bench with KLU (``signoff run --only spec`` on the decks of 2e400e6) equal those of the CI run of 4d1785f without it, to the digits that the sign-off prints.
 
 Pulse bench
 -----------

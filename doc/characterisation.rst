@@ -45,9 +45,9 @@ The decks run one thread each in their own folders under ``build/characterise``,
    * - Delay and slew tables
      - 8 input slews (0.01 to 1.2 ns) by 8 loads (0.5 to 80 fF, to 35 fF for inlat__pgen_1, whose ff pulse is too short for WPB to reach 20% of VDD into 80 fF), one transient per point
    * - Setup and hold
-     - bisection over the data offset in 10 steps across -0.5 to 1.0 ns, at 5 clock slews by 5 data slews (0.02 to 0.6 ns), into 1 fF; the cell works when its output reaches the new value no more than 10% later than its nominal delay (from the clock edge, or for a latch's setup from the data edge), and when an output that must stand moves less than 35% of the swing
+     - the least data offset that works, on the grid of 1,025 offsets across -0.5 to 1.0 ns (1.46 ps apart), at 5 clock slews by 5 data slews (0.02 to 0.6 ns), into 1 fF; the cell works when its output reaches the new value no more than 10% later than its nominal delay (from the clock edge, or for a latch's setup from the data edge), and when an output that must stand moves less than 35% of the swing; the search is described below
    * - Minimum pulse width
-     - bisection over the width of a high and of a low clock pulse that still stores, the larger over a stored 0 and 1, at 5 clock slews
+     - the least width of a high and of a low clock pulse that still stores, on the grid of 1,025 widths across 2 ns above the clock ramp, the larger over a stored 0 and 1, at 5 clock slews
    * - Three-state enable
      - the output is held at the other rail by a pull of 1 S until the enable's edge begins, as the sign-off starts it
    * - Three-state disable
@@ -59,7 +59,21 @@ The decks run one thread each in their own folders under ``build/characterise``,
    * - Leakage
      - at the DC operating point in each listed state, with a gmin of 1e-15 S; for a latch or flop the state is first reached in a transient, the operating point starts from every node's level at its end, and a point whose stored output is more than 10% of VDD off the state's level fails the run; a state that the operating point cannot hold is held in a quiet transient instead (see below)
 
-Each deck ties the cell's VPB to VPWR and its VNB to VGND, as a row does, so that the charge and leakage that pass through the bodies count in VPWR's energy and leakage.
+A constraint search first tries the window's upper end, which must work and gives the nominal delay; a point where it fails is reported as unreached and fails the run.
+The first point of a table is then found by bisection over the whole window, ten trials.
+Every later point starts from a guess from the points found before it (the plane through its three neighbours before it, else a line through the two before it in its row or column).
+It tries the guess and the grid offset two steps below it, doubles this bracket away from a side that misses until the point lies inside, and bisects the bracket.
+The lower end of the window is taken to fail untried, as bisection takes it, so both searches find the same offset wherever the trial passes or fails once along the grid.
+On the six cells at three corners the searches take 6,730 transients, where bisection of every point takes 11,220, and the characterisation takes 217 s on six workers at 2e400e6 against 346 s for bisection.
+
+The trials do not always pass or fail once along the grid.
+Near the limit the output is still crossing mid-rail at the check time, and the integration moves that crossing by a few picoseconds between neighbouring offsets, so pass and fail alternate over a band.
+At 49 of the 1,020 table points of the three libraries, the bracketed search of 2e400e6 settles more than 1 ps and 1% away from the bisection of 5e3a131, by 2.9 to 23.4 ps.
+A probe of every grid offset between the two results, run once on 2e400e6 and not part of ``make``, found pass and fail alternating at each of the 49 points, over bands of 2.9 to 23.4 ps, the widest at the hold of inlat__latch_1 with D rising at ff (clock slew 0.3 ns, data slew 0.6 ns).
+Both results lie in the band, so a constraint is known to its band and not to the grid step, and the band stands on the pending list.
+Every other figure of the libraries is unchanged.
+
+ so that the charge and leakage that pass through the bodies count in VPWR's energy and leakage.
 Rebuilt with the body pins at 4427508, the three libraries hold every figure of those committed at 5e3a131, when the schematics tied the bodies to VPWR and VGND, to the last digit.
 Transients run with the integration and tolerances of the sign-off's own decks (gear, trtol 0.15, reltol 0.001) and a largest step of 10 ps; with ngspice's default trapezoidal steps the fastest output edges came out 2 to 3 ps slow.
 No run draws a random number.
@@ -104,6 +118,12 @@ Results
    * - the same in ``.ci/run`` under ``taskset -c 0,1`` on a clean clone of d31ef46
      - 2
      - 1183 s (the whole CI run: 1873 s)
+   * - the same, with the bracketed searches, under ``taskset -c 2-7`` at 2e400e6 (6,730 transients in the searches)
+     - 6
+     - 217 s (18.5 min of processor time)
+   * - the same with bisection of every point, at 4d1785f (11,220 transients)
+     - 6
+     - 346 s (29.5 min of processor time)
 
 Second simulations
 ------------------
@@ -582,5 +602,6 @@ Not done yet
 
 No max_capacitance or max_transition is written.
 The constraint and pulse-width tables, and a few delay tables at one corner each, do not yet hold 5% or 2 ps between their points.
+A setup or hold is known only to the band over which its trials pass and fail in turn, up to 23.4 ps wide, and no better conditioned check is written.
 The leakage of the flops with CLK high is the settled figure, and the mean over a 300 ns high stop is 2.5 to 5.2 times it.
 Each stands on the pending list.

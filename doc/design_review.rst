@@ -4,7 +4,7 @@ Design review
 Before any design work the plan was reviewed by reviewers who had no part in it, and every finding R1 to R10 and M1 to M5 was fixed in the plan.
 The cases C1 to C4 come from a second reading of the plan, the finding D1 from drawing the first leaves, and A1 from a review of the changed plan.
 The two minor points on tap distance and latch timing and the findings S1 to S4 come from the review of the core, read-back and routed-block plan, and L1 from the second simulations of the library.
-E1 comes from the extraction study of the core, and B4 from the review of the body pins, top level and CI budget.
+E1 comes from the extraction study of the core, and B3 and B4 from the review of the body pins, top level and CI budget.
 Their rules are written into the cell descriptions, and each stays on the pending list until the part that it concerns exists.
 The table keeps each failing case with its severity, its fix and the test or run that covers it.
 
@@ -66,7 +66,7 @@ The table keeps each failing case with its severity, its fix and the test or run
      - A 1,504-transistor proxy takes 7.3 s per 10 ns cycle, so a 288-cycle pattern bench runs about 35 min per corner, past the 30 min bench limit.
      - serious
      - One short deck per pattern at tt and ss, a short race bench at every corner, faults caught by cell benches, one ngspice run per arc and corner, and a CI budget of 60 min on 2 cores.
-     - Not built yet for the macro benches. ``.ci/run`` on a clean clone of d31ef46 under ``taskset -c 0,1`` took 1873 s, 1183 s of it the characterisation of the six cells at three corners. On a clean clone of 6d9bc31, with the routed block, it took 1226 s, and on one of c3e035c, with the second simulations, the core and its bench, 1960 s.
+     - Not built yet for the macro benches. ``.ci/run`` on a clean clone under ``taskset -c 0,1`` took 1873 s at d31ef46, 1226 s at 6d9bc31 with the routed block, 1960 s at c3e035c with the second simulations, the core and its bench, 2203 s at 4d1785f with the body pins, and 1253 s at 2e400e6 with KLU, the bracketed constraint searches and the tests in parallel (CI time on two cores, below).
    * - M1, feedback survives ``load``
      - A feedback file saved after loading a second cell repeats the first cell's entries, so an explained warning can reappear under a cell that has no entry for it.
      - minor
@@ -156,14 +156,112 @@ The table keeps each failing case with its severity, its fix and the test or run
      - CI already took 1873 s on 2 cores, and a 1,368-transistor core at about 7 s per 10 ns cycle and a minute of loading would run about 420 s per corner for 48 cycles, before the macro's pattern, race and clock-stop benches.
      - serious
      - The core bench writes and reads all 48 cycles in one transient per corner, so the models load once, and gives way to the macro's pattern benches when they land. Every landing gives its CI time on 2 cores, and a time past 45 minutes is a listed miss.
-     - The core bench's deck ran 7 min 13 s at tt and 5 min 21 s at ss on the core of 40d57bf (Macro, Sign-off of the core), and its spec check 470 s in CI. ``.ci/run`` on a clean clone of c3e035c under ``taskset -c 0,1`` took 1960 s.
+     - The core bench's deck ran 7 min 13 s at tt and 5 min 21 s at ss on the core of 40d57bf (Macro, Sign-off of the core), and its spec check 470 s in CI. With ``.option klu`` its spec check took 255 s for both corners at 2e400e6, and ``.ci/run`` on a clean clone of 2e400e6 under ``taskset -c 0,1`` took 1253 s, under the 45 minutes (CI time on two cores, below). The budget of the parts still to come is below.
    * - E1, leaves flattened in the hierarchical comparison
      - The tapless leaves tied their bodies to VPWR and VGND in the schematic, so each leaf with devices extracted with its n-well and the substrate as two ports more than its schematic. netgen flattened every such leaf before matching the word row and the core, and the port label of the leaf_label fault vanished in the flattening, so the fault passed ``make hier-schematic``.
      - serious
      - Every leaf but the tap has the body pins VPB (n-well) and VNB (p-well) of the kit's cells in its schematic, symbol, layout, LEF, Liberty and Verilog, and the rows tie them to VPWR and VGND. ``make hier-schematic`` runs netgen with ``-noflatten`` naming every leaf that holds devices, and its judge fails on a cell that does not match or that netgen flattened, the empty tap excepted.
      - The fault leaf_label's three entries, caught at 4427508 (R3). The judge's ten cases in ``tests/extraction.test``: a clean row, a leaf with one extra port with and without ``-noflatten``, a flattened leaf under a matching top, a flattened tap not named empty, a tap named empty that holds a device or has no netlist, and an output cut short or missing.
+   * - B3, CI past 60 minutes on two cores
+     - CI took about 51 to 62 minutes on two cores (characterisation 22.7 to 25 min, tests 6 min on one core, cells sign-off 6 to 16 min, core bench 15 min), and the macro benches as planned add about 140 processor-minutes.
+     - serious
+     - ``.option klu`` in every bench deck, constraint searches that start from the neighbouring points' guess, the tests run file by file in parallel, eight cycles a pattern, one race deck and one clock-stop deck a corner, and the budget kept in processor-minutes from measured costs.
+     - ``.ci/run`` on a clean clone of 2e400e6 under ``taskset -c 0,1``: 1253 s, against 2203 s at 4d1785f on the same machine (CI time on two cores, below). The budget of the parts still to come fits 60 minutes with the clock-stop deck's quiet stops at a largest step of about 1 ns.
    * - B4, ``-noflatten`` only where netgen can keep the leaves
      - netgen can keep a leaf unflattened only where both netlists hold it as a subcircuit with the same ports: the tap holds no device and has no subcircuit in the extraction, the parasitic netlists give every leaf its inner nodes as ports, and the hierarchical netlist against the flat one has no leaf on the flat side.
      - minor
      - ``-noflatten`` is given to the hierarchical against schematic comparison alone, with every leaf but the tap. The tap's empty subcircuit may be flattened, and the judge checks that it holds no device. The hierarchical against flat comparison and the two parasitic ones keep their final result as the judge.
      - ``make hier-schematic`` (judged with ``--cells --empty inlat__tap_1``), ``make hier-flat``, ``make hier-flat-c`` and ``make hier-schematic-c`` in ``make study``, and the case extraction-cells-tap-device in ``tests/extraction.test``.
+
+CI time on two cores
+--------------------
+
+``.ci/run`` stamps every line of ``make test`` with the seconds since its start.
+The table is read from the run of 2e400e6 on a clean clone under ``taskset -c 0,1`` with an empty HOME, which took 1253 s in all.
+Inside a sign-off run the checks overlap, so the slowest checks are given with their own times and do not add up to the configuration's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Wall time (s)
+     - Slowest parts
+   * - build (schematics, layouts, GDS, read-back, ``signoff extract``, routed block)
+     - 19
+     - the routed block, 7 s
+   * - characterisation
+     - 556
+     - 72 ngspice runs on 2 workers, 6,730 transients in the constraint searches
+   * - tests (``tclsh tests/all.tcl``, 406 cases)
+     - 102
+     - ``core.test`` and ``pulse.test``, about 70 s each alone, which run their benches on stand-ins, so the two cores are busy for most of the part
+   * - template deck, audits and extraction study
+     - 7
+     -
+   * - ``signoff run signoff/inlat_cells.toml``
+     - 294
+     - faults 149 s, arcs 144 s, logic 132 s, spec 132 s
+   * - ``signoff run signoff/inlat_rf8x8.toml``
+     - 275
+     - spec 255 s (the core bench at tt and ss), faults 20 s
+
+The run of 4d1785f on the same machine, before KLU, the bracketed searches and the parallel tests, took 2203 s, with 1061 s of characterisation and 562 s for the core bench's spec check.
+
+Budget of the parts still to come
+---------------------------------
+
+The costs are measured on this machine and given in processor-seconds, one ngspice thread each, with the wall time on two cores where the work can be shared.
+The core's deck with KLU, cut to 8 and 16 cycles, took 92.9 s and 124.3 s at tt and 93.3 s and 121.4 s at ss, so it costs 62 s to load and set up and 3.9 s a 10 ns cycle at tt (65 s and 3.5 s at ss).
+The same deck with every source held for 1 us took 246 s at its largest step of 100 ps and 85 s at 1 ns, so a quiet microsecond costs about 184 s and 23 s.
+A combinational deck of the characteriser costs 4.1 s and a static deck 1.2 s, the means of this commit's decks.
+The macro is taken as 1.2 times the core in every cost of a deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part still to come
+     - Work
+     - Processor time (s)
+     - Wall time on two cores (s)
+   * - characterisation of the ten cells
+     - eight combinational arcs and seven static decks at three corners
+     - 123
+     - 62
+   * - sign-off of the ten cells
+     - more items in logic, arcs, drc, lvs and lef, and more pairs in abutment
+     -
+     - 150
+   * - routed block on the platform made from sky130hd
+     - the flow's stages in place of the project's own script
+     -
+     - 120
+   * - macro build and drawn checks
+     - tiling, read-back, extraction, drc, lvs and pex of a macro 1.2 times the core
+     -
+     - 21
+   * - pattern bench
+     - one deck at tt and one at ss, ten patterns of eight cycles and two more
+     - 884
+     -
+   * - race bench
+     - one deck of eight cycles at tt, ss and ff
+     - 340
+     -
+   * - clock-stop bench
+     - one deck at each corner at 125 C, three stops of 1 us and twelve cycles, stops at a largest step of 1 ns
+     - 640
+     -
+   * - macro benches together
+     - eight decks, the longest 460 s, shared between two cores
+     - 1864
+     - 963
+   * - core bench, retired when the pattern bench lands
+     - two decks of 48 cycles
+     - -500
+     - -255
+
+With these, CI would take about 1253 + 62 + 150 + 120 + 21 + 963 - 255 = 2314 s, 39 minutes, on two cores.
+With the clock-stop deck's quiet stops at the 100 ps step of the core bench, its three decks would cost 2380 processor-seconds, and CI about 3070 s, 51 minutes, past the 45 minutes of S4.
+The macro benches together must therefore stay under about 2,700 processor-seconds (1,350 s of wall time on two cores) to keep CI within 45 minutes, and under about 4,500 (2,250 s) to keep it within the specification's 60.
+The rows of the sign-off, the routed block and the macro build are estimates scaled from today's checks, not measurements.
+

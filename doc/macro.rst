@@ -457,3 +457,7 @@ The whole run of ``signoff run signoff/inlat_rf8x8.toml`` on the read-back core 
 Every bit reads back right at both corners, so core_pattern_errors is met.
 The slowest read at ss misses the core_read_ns limit of 2.0 ns by 0.10 ns and stands on the pending list.
 A rising read bitline is pulled up through the two stacked 0.42 um pfets of inlat__rdrv_1, and no wider read driver or sense stage is drawn yet.
+
+The wall times in the table are those of ngspice's default solver.
+Since 2e400e6 the deck sets ``.option klu`` and gives the same errors and read times.
+Runs of its composed deck cut to 8 and 16 cycles, one thread each on 2e400e6, take 92.9 s and 124.3 s at tt and 93.3 s and 121.4 s at ss, so a deck costs about 62 s to load and set up and 3.9 s a cycle at tt (65 s and 3.5 s at ss), about 250 s for the 48 cycles.
