@@ -16,7 +16,7 @@ VERILOG := $(CELLS:%=build/verilog/%.v)
 CHARACTERISER := mk/characterise.tcl inlat/characterise.tcl inlat/measure.tcl inlat/liberty.tcl inlat/template.tcl
 
 .PHONY: all macro gds readback lib verilog block second test tests deck audits digest-audit label-audit read-scan \
-  extraction study feedback-report hier-flat hier-schematic hier-flat-c hier-schematic-c signoff clean
+  extraction study feedback-report hier-flat hier-schematic hier-flat-c hier-schematic-c capacitance signoff clean
 .DELETE_ON_ERROR:
 
 all: $(SPICE) $(MAG) $(LEF) macro gds readback lib verilog block
@@ -97,7 +97,7 @@ read-scan: $(READBACK)/inlat_rf8x8_core.mag
 # each cell's feedback, and netgen's comparisons, each a target of its own
 EXTRACTION := build/extraction
 KIT_NETGEN := $(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
-CORE_NETLISTS := $(foreach view,hier hier_c flat flat_c,$(EXTRACTION)/inlat_rf8x8_core_$(view).spice)
+CORE_NETLISTS := $(foreach view,hier hier_c hoff hoff_c flat flat_c,$(EXTRACTION)/inlat_rf8x8_core_$(view).spice)
 
 extraction: $(CORE_NETLISTS)
 
@@ -108,7 +108,7 @@ $(CORE_NETLISTS) &: mk/extraction.tcl $(READBACK)/inlat_rf8x8_core.mag
 	@if ! grep -q "^extraction finished" $(EXTRACTION)/extraction.log; then \
 	  tail -20 $(EXTRACTION)/extraction.log; rm -f $(CORE_NETLISTS); exit 1; fi
 
-study: feedback-report hier-flat hier-schematic hier-flat-c hier-schematic-c
+study: feedback-report hier-flat hier-schematic hier-flat-c hier-schematic-c capacitance
 
 feedback-report: $(CORE_NETLISTS) macro/feedback_explanations.txt
 	$(PYTHON) inlat/extraction.py feedback --folder $(EXTRACTION) --explanations macro/feedback_explanations.txt \
@@ -130,6 +130,18 @@ $(eval $(call compare,hier-schematic,$(EXTRACTION)/inlat_rf8x8_core_hier.spice,i
   -noflatten="$(DEVICE_LEAVES)",--cells --empty inlat__tap_1 --netlist build/spice/inlat_rf8x8_core.spice))
 $(eval $(call compare,hier-flat-c,$(EXTRACTION)/inlat_rf8x8_core_hier_c.spice,inlat_rf8x8_core_flat,$(EXTRACTION)/inlat_rf8x8_core_flat_c.spice,mk/netgen_parasitic.tcl))
 $(eval $(call compare,hier-schematic-c,$(EXTRACTION)/inlat_rf8x8_core_hier_c.spice,inlat_rf8x8_core,build/spice/inlat_rf8x8_core.spice,mk/netgen_parasitic.tcl))
+
+# per-net capacitance of the hierarchical extraction, written with hierarchy
+# off, against the flat one, with nets paired through their devices, a miss
+# standing on the pending list; then one write bitline against a hand figure
+capacitance: $(CORE_NETLISTS) inlat/capacitance.py inlat/bitline.py signoff/pending
+	$(PYTHON) inlat/capacitance.py --folder $(EXTRACTION) --top inlat_rf8x8_core --flat inlat_rf8x8_core_flat \
+	  --hier $(EXTRACTION)/inlat_rf8x8_core_hoff_c.spice --flat-netlist $(EXTRACTION)/inlat_rf8x8_core_flat_c.spice \
+	  --hierarchical $(EXTRACTION)/inlat_rf8x8_core_hier_c.spice --ground VGND --ground VSUBS \
+	  --table $(EXTRACTION)/capacitance.txt --summary reports/capacitance.txt --pending signoff/pending
+	$(PYTHON) inlat/bitline.py --folder $(READBACK) --top inlat_rf8x8_core --net data0/Q \
+	  --netlist $(EXTRACTION)/inlat_rf8x8_core_hoff_c.spice --lef $(TECH_LEF) --tech $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech \
+	  --scratch build/capacitance_bitline
 
 # characterisation of the netlists that signoff extract writes
 $(EXTRACTED) &: $(MAG) $(SPICE) signoff/inlat_cells.toml

@@ -55,6 +55,10 @@ foreach cell [below $top] {
 }
 netlists $top ${top}_hier $out on
 
+# the same .ext files once more as one netlist, which carries every cell's
+# own and every parent's coupling for the capacitance study
+netlists $top ${top}_hoff $out off
+
 flatten -dotoplabels $flat
 extract_alone $flat $out
 netlists $flat ${top}_flat $out off

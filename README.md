@@ -2,7 +2,7 @@
 
 Inlat is a Tcl package that builds `inlat_rf8x8`, an 8-word by 8-bit register-file macro for SKY130 (sky130A, transistor level), from its own leaf cells. Every leaf has an xschem schematic, which is written first and is the source of truth, and a Magic Tcl script that draws the layout against it in the `inlat7t` row template (0.46 um sites, 2.38 um high). The package runs inside Magic.
 
-So far the template and the leaf cells `inlat__latch_1`, `inlat__rdrv_1`, `inlat__pgen_1`, `inlat__dfxtp_1`, `inlat__dfxtp_2` and `inlat__tap_1` are built, with the pulse bench of the pulse generator (`benches/pulse.sp`, measured by `benches/pulse.tcl`), the retention bench of the flops (`benches/retention.sp`, measured by `benches/retention.tcl`) and their clock-to-Q bench (`benches/flop.sp`). The tiler (`inlat/tiler.tcl`) builds the word row `inlat_rf8x8_word` and the core `inlat_rf8x8_core`, eight word rows under two rows of flops, from their floorplans and schematics in `macro/`, and the core bench (`benches/core.sp`, measured by `benches/core.tcl`) writes and reads back whole words on the extracted core. The template deck (`inlat/template_deck.py`) checks the row template in the GDS of every leaf and row. The core is also written as GDS with its contacts as via cells beside a leaf library GDS, read back into a fresh Magic, and judged by the sign-off in that read-back form, after a digest audit of every structure, a label audit of the leaves and a scan of the read (`inlat/gds_audit.py`). The read-back core is then extracted hierarchically and flat, each cell's extraction feedback is parsed into one report, and netgen compares the hierarchical netlist with the flat one and with the schematic, with and without parasitic capacitors (`mk/extraction.tcl`, `inlat/extraction.py`). The characteriser (`mk/characterise.tcl` with `inlat/characterise.tcl` and `inlat/measure.tcl`) writes the Liberty of these cells at tt, ss and ff to `lib/`, `mk/second_simulation.tcl` compares the Liberty figures that the sign-off does not simulate with decks of its own, and `mk/verilog.tcl` writes their Verilog models with specify delays to `verilog/`. The routed block `inlat_cells_block` (`block/`), two words of eight bits built from these cells, is placed and routed by OpenROAD (`block/route.tcl`), streamed to GDS by KLayout (`block/stream.py`) and timed by OpenSTA (`block/timing.tcl`). The other leaves, the full macro with its benches and the datasheets that the specification asks for are not built yet. Each of them is an open row in `signoff/pending`.
+So far the template and the leaf cells `inlat__latch_1`, `inlat__rdrv_1`, `inlat__pgen_1`, `inlat__dfxtp_1`, `inlat__dfxtp_2` and `inlat__tap_1` are built, with the pulse bench of the pulse generator (`benches/pulse.sp`, measured by `benches/pulse.tcl`), the retention bench of the flops (`benches/retention.sp`, measured by `benches/retention.tcl`) and their clock-to-Q bench (`benches/flop.sp`). The tiler (`inlat/tiler.tcl`) builds the word row `inlat_rf8x8_word` and the core `inlat_rf8x8_core`, eight word rows under two rows of flops, from their floorplans and schematics in `macro/`, and the core bench (`benches/core.sp`, measured by `benches/core.tcl`) writes and reads back whole words on the extracted core. The template deck (`inlat/template_deck.py`) checks the row template in the GDS of every leaf and row. The core is also written as GDS with its contacts as via cells beside a leaf library GDS, read back into a fresh Magic, and judged by the sign-off in that read-back form, after a digest audit of every structure, a label audit of the leaves and a scan of the read (`inlat/gds_audit.py`). The read-back core is then extracted hierarchically and flat, each cell's extraction feedback is parsed into one report, and netgen compares the hierarchical netlist with the flat one and with the schematic, with and without parasitic capacitors (`mk/extraction.tcl`, `inlat/extraction.py`), and the capacitance of every net of the two extractions is compared, with the nets paired through their devices (`inlat/capacitance.py`). The characteriser (`mk/characterise.tcl` with `inlat/characterise.tcl` and `inlat/measure.tcl`) writes the Liberty of these cells at tt, ss and ff to `lib/`, `mk/second_simulation.tcl` compares the Liberty figures that the sign-off does not simulate with decks of its own, and `mk/verilog.tcl` writes their Verilog models with specify delays to `verilog/`. The routed block `inlat_cells_block` (`block/`), two words of eight bits built from these cells, is placed and routed by OpenROAD (`block/route.tcl`), streamed to GDS by KLayout (`block/stream.py`) and timed by OpenSTA (`block/timing.tcl`). The other leaves, the full macro with its benches and the datasheets that the specification asks for are not built yet. Each of them is an open row in `signoff/pending`.
 
 ## Requirements
 
@@ -34,7 +34,7 @@ make test
 
 `make` builds every view: schematic netlists, Magic layouts and LEF of the leaves, the word row (`make macro` builds the row alone), the GDS of each (`make gds`), the read-back of the core (`make readback`, in `build/readback`), the netlists of `signoff extract`, the Liberty libraries (`make lib`, in `build/lib`), the Verilog models (`make verilog`, in `build/verilog`, from the committed typical library) and the routed block (`make block`, in `build/block`). `lib/` and `verilog/` hold the committed copies, which `signoff run` holds equal to the rebuilt ones. Build output goes to `build/`.
 
-`make second` runs the second simulations alone. `make test` runs the project's own tests (`tclsh tests/all.tcl`, each test file in its own tclsh, as many at once as the machine has cores), the second simulations among them, then the template deck on the GDS of every leaf, the word row and the routed block (`make deck`), then the read-back's audits (`make audits`: `digest-audit`, `label-audit` and `read-scan`), then the extraction study (`make study`: `feedback-report`, `hier-flat`, `hier-schematic`, `hier-flat-c` and `hier-schematic-c`), and then `signoff run` on every configuration: `signoff/inlat_cells.toml` for the leaves and the routed block, and `signoff/inlat_rf8x8.toml` for the macro, which holds the read-back word row and core so far.
+`make second` runs the second simulations alone. `make test` runs the project's own tests (`tclsh tests/all.tcl`, each test file in its own tclsh, as many at once as the machine has cores), the second simulations among them, then the template deck on the GDS of every leaf, the word row and the routed block (`make deck`), then the read-back's audits (`make audits`: `digest-audit`, `label-audit` and `read-scan`), then the extraction study (`make study`: `feedback-report`, `hier-flat`, `hier-schematic`, `hier-flat-c`, `hier-schematic-c` and `capacitance`), and then `signoff run` on every configuration: `signoff/inlat_cells.toml` for the leaves and the routed block, and `signoff/inlat_rf8x8.toml` for the macro, which holds the read-back word row and core so far.
 
 CI runs `.ci/run`, which installs the Debian packages that a fresh machine lacks, checks that the EDA tools and `signoff` are on `PATH`, prints `signoff/pending` and runs `make test`, with the seconds since its start at the head of every line, from which the time of each part is read.
 
