@@ -4,7 +4,7 @@ Design review
 Before any design work the plan was reviewed by reviewers who had no part in it, and every finding R1 to R10 and M1 to M5 was fixed in the plan.
 The cases C1 to C4 come from a second reading of the plan, the finding D1 from drawing the first leaves, and A1 from a review of the changed plan.
 The two minor points on tap distance and latch timing and the findings S1 to S4 come from the review of the core, read-back and routed-block plan, and L1 from the second simulations of the library.
-E1 comes from the extraction study of the core, and B3 and B4 from the review of the body pins, top level and CI budget.
+E1 comes from the extraction study of the core, and B1 to B4 from the review of the body pins, top level and CI budget.
 Their rules are written into the cell descriptions, and each stays on the pending list until the part that it concerns exists.
 The table keeps each failing case with its severity, its fix and the test or run that covers it.
 
@@ -36,12 +36,12 @@ The table keeps each failing case with its severity, its fix and the test or run
      - After ``flatten -dotoplabels`` only the 23 macro pins keep their names, so pairing by name gives hundreds of misses or compares only 23 nets.
      - serious
      - A second flat view is extracted with plain ``flatten``, the hierarchical netlist is flattened in Tcl with ports merged into parent nets, nets are paired by instance path, and an unpaired net fails.
-     - Not built yet (capacitance study and its tests)
+     - Fixed as B1 found: nets are paired through devices, not by instance path. ``make capacitance`` pairs all 783 nets of the read-back core through its 1,368 devices at 85e1f06, and fails on an unpaired net or a net paired twice (cases capacitance-one-side and capacitance-twice in ``tests/capacitance.test``).
    * - R5, capacitance tolerance too loose
      - Leaf nets hold 0.012 to 2.95 fF, so a 0.2 fF floor passes a Q net that halves and passes the loss of all coupling across cell edges.
      - serious
      - Net totals must agree within 1% or 0.02 fF, and coupling pairs over 0.1 fF within 5%, compared apart from ground.
-     - Not built yet (capacitance study, with a case that removes one coupling capacitor and must miss)
+     - ``inlat/capacitance.py`` compares ground capacitance within 1% or 0.02 fF and coupling pairs over 0.1 fF within 5%, apart from each other. The case capacitance-coupling-removed removes one coupling capacitor and misses, and the cases of the ground tolerance and the 0.1 fF pairs lie just inside and just past each limit (Macro, Capacitance study).
    * - R6, duplicate GDS name never seen
      - Magic holds one cell per name and writes contacts inline, so a GDS that it writes never shows two contents under one name, and ``gds noduplicates`` does nothing in a fresh session.
      - serious
@@ -162,6 +162,16 @@ The table keeps each failing case with its severity, its fix and the test or run
      - serious
      - Every leaf but the tap has the body pins VPB (n-well) and VNB (p-well) of the kit's cells in its schematic, symbol, layout, LEF, Liberty and Verilog, and the rows tie them to VPWR and VGND. ``make hier-schematic`` runs netgen with ``-noflatten`` naming every leaf that holds devices, and its judge fails on a cell that does not match or that netgen flattened, the empty tap excepted.
      - The fault leaf_label's three entries, caught at 4427508 (R3). The judge's ten cases in ``tests/extraction.test``: a clean row, a leaf with one extra port with and without ``-noflatten``, a flattened leaf under a matching top, a flattened tap not named empty, a tap named empty that holds a device or has no netlist, and an output cut short or missing.
+   * - B1, capacitance nets unpaired
+     - After a plain ``flatten`` only 131 of 783 nets have names, and mapping names by instance position pairs none of the 344 nodes in the four flipped word rows, so "an unpaired net fails" fails every clean build.
+     - serious
+     - Nets are paired through devices: each device's gate is moved from the hierarchical ``.ext`` files into the core's coordinates with flips and matched to the flat device at the same place, with the labels as a cross-check.
+     - ``make capacitance`` at 85e1f06 pairs all 1,368 devices and 783 nets of the read-back core, the flipped word rows included, and the case capacitance-flipped pairs an upside-down read driver.
+   * - B2, hierarchical parasitic netlist loses the substrate capacitance
+     - ``ext2spice hierarchy on`` gives RBL0 5.88 against 6.89 fF in all, all eight RBL 14 to 16% low and RBL0 to VGND 0.13 against 1.12 fF, while the same ``.ext`` files written with ``hierarchy off`` come within 1% on every pin but SELB1 to SELB6 and VGND.
+     - serious
+     - The study takes the hierarchical figures from ``ext2spice hierarchy off``, compares ground capacitance apart from coupling and lists the misses. The hierarchy-on netlist is compared as a report only and is never simulated.
+     - ``make capacitance`` at 85e1f06: with hierarchy off, 253 of 782 nets miss on ground capacitance (worst +116.4%, a node of the pulse generator), VGND's total +7.2% and SELB1 to SELB6 +19.3%, all standing as plan:miss:capacitance, and all 835 coupling pairs over 0.1 fF agree. With hierarchy on, RBL0 to VGND is 0.134 against 1.121 fF and VGND's total -37% (Macro, Capacitance study).
    * - B3, CI past 60 minutes on two cores
      - CI took about 51 to 62 minutes on two cores (characterisation 22.7 to 25 min, tests 6 min on one core, cells sign-off 6 to 16 min, core bench 15 min), and the macro benches as planned add about 140 processor-minutes.
      - serious

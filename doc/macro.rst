@@ -419,6 +419,111 @@ On 2dad885 the whole study takes 6.9 s on eight cores, 5 s of it the extraction.
 ``tests/extraction.test`` (27 cases) covers the report (an error, an explained and an unexplained missing terminal, two missing terminals, an explanation of a device that is not there, a line and a message that the parser does not know, an empty and a missing feedback file, a garbled file of explanations) and the reading of netgen's result on small buffers (a match, one net changed in both orders, capacitors under each setup, an output cut short and a missing one).
 The cell-by-cell judge runs netgen on a row of two buffer leaves and an empty tap: a clean pair passes, a leaf with one extra port fails with ``-noflatten``, and fails too where netgen may flatten and instead drops the port, an output in which netgen flattened a leaf fails though its top matches, a flattened tap that is not named empty fails, as does one named empty that holds a device or with no netlist to show it, and an output cut short or missing fails.
 
+Capacitance study
+~~~~~~~~~~~~~~~~~
+
+The study compares each net's capacitance in the hierarchical extraction with that in the flat one.
+The hierarchical side is the set of hierarchical ``.ext`` files written once more with ``ext2spice hierarchy off`` (``inlat_rf8x8_core_hoff_c.spice``), which carries every cell's own coupling and every parent's into one netlist with nets named by instance path.
+The flat side is the flat extraction with its capacitors.
+Both sides name few nets the same way, because the flat core keeps only its 43 pins, so ``inlat/capacitance.py`` pairs the nets through their devices.
+
+Every device of the hierarchical ``.ext`` files is moved into the core's coordinates through the transforms of the instances above it, flips included, and matched to the flat device of its type at the same place.
+Magic reports a device at the lower-left corner of its gate, which a flip moves to the gate's other end, so the corner of the moved gate box is taken, with the gate along either axis.
+The gates and bodies of the matched devices pair their nets at once, and a source or drain pairs once the device's other channel terminal is known.
+Every net of each side must pair with exactly one net of the other, and every label of the flat side must name its partner too.
+A net that pairs with none or with two, and a device that matches no flat device or one already taken, fails with its name and place.
+On the read-back core all 1,368 devices and 783 nets pair.
+
+The substrate is tied to VGND by the taps, so a net's ground capacitance is its capacitance to VGND and VSUBS together, and VGND's own total is compared in its place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared
+     - Tolerance
+   * - ground capacitance of each net
+     - every net but VGND
+     - within 1% or 0.02 fF
+   * - total capacitance of VGND
+     - VGND
+     - within 1% or 0.02 fF
+   * - coupling of each pair of nets
+     - pairs over 0.1 fF on either side
+     - within 5%
+
+``make capacitance``, part of ``make study``, writes the table of every compared net and pair to ``build/extraction/capacitance.txt`` and a summary with the counts, the largest differences and every miss to ``reports/capacitance.txt``.
+A miss does not fail the target, but it must stand on the pending list as plan:miss:capacitance, and that row must go when no miss is left.
+The run on 85e1f06 takes 2.9 s, 1.4 s of it the comparison and the rest the bitline figure below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Compared
+     - Missed
+     - Worst
+   * - ground capacitance
+     - 782
+     - 253
+     - +116.4%, 0.391 against 0.181 fF, node a_37_371# of the pulse generator in six word rows
+   * - total of VGND
+     - 1
+     - 1
+     - +7.2%, 259.0 against 241.5 fF
+   * - coupling pairs over 0.1 fF
+     - 835
+     - 0
+     - within 5%
+
+Every miss lies in the capacitance to VGND and the substrate, which the hierarchical side gives higher on 253 nets, while every coupling pair agrees.
+SELB1 to SELB6 are 19.3% over (1.06 against 0.89 fF), and the read bitlines and pins such as D0 to D7 agree.
+
+The same hierarchical ``.ext`` files written with ``hierarchy on`` (``inlat_rf8x8_core_hier_c.spice``) are compared the same way as a report only, after their subcircuits are flattened with each port taking the name of the net that it meets.
+That netlist loses most of the capacitance to the substrate: RBL0 has 0.134 fF to VGND against 1.121 fF flat (-88%), all eight read bitlines are 29 to 90% low, SELB0 to SELB7 come out slightly negative, and VGND's total is 151.4 against 241.5 fF (-37%).
+It serves the connectivity comparisons of the extraction study and is never simulated.
+
+A second figure checks the extraction's scale on one net.
+``inlat/bitline.py`` selects the write bitline WBL0 (data0/Q) in the flattened read-back core, saves it as a cell, and works out its capacitance by hand from the union of its shapes on every layer: the area and perimeter of its li1, met1, met2 and met3 times the per-area and edge capacitances of each layer in the kit's technology LEF for sky130_fd_sc_hd (``sky130_fd_sc_hd__nom.tlef``, LAYER li1 to met3, CAPACITANCE CPERSQDIST and EDGECAPACITANCE), and the overlap of its met2 with the met1 it crosses times the met2-over-met1 value of the kit's Magic technology file (``sky130A.tech``, section extract, defaultoverlap of metal2 over metal1).
+Its via cuts add nothing of their own, because their pads are in the metal areas.
+The figure is compared with the sum of every capacitor on the net in the hierarchy-off netlist, and a factor of 2 either way fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of WBL0
+     - Geometry
+     - Capacitance (fF)
+   * - met2, area and perimeter
+     - 3.589 um2, 48.13 um
+     - 1.878
+   * - li1, area and perimeter
+     - 2.985 um2, 38.18 um
+     - 1.664
+   * - met1, area and perimeter
+     - 0.749 um2, 10.44 um
+     - 0.443
+   * - met3, area and perimeter
+     - 1.033 um2, 6.92 um
+     - 0.296
+   * - met2 over met1 (24 word-wire and 9 rail crossings)
+     - 1.095 um2
+     - 0.147
+   * - hand total
+     -
+     - 4.428
+   * - extracted, all 277 capacitors on the net
+     -
+     - 7.076
+
+The extracted figure is 1.60 times the hand figure on 85e1f06, so the two agree within the factor of 2.
+The hand figure leaves out the side coupling to the neighbouring bitlines and CLK and the fringe to the word wires beyond their overlap, which the extraction gives the net (2.18 fF to the word wires alone against 0.15 fF of overlap), and it takes the full area to the substrate where other metal lies below.
+Without its li1 the hand figure would be 2.76 fF, a ratio of 2.56, so the li1 of the flop's output and of the latch pins must be counted for the figure to stand.
+``tests/bitline.test`` (13 cases) checks the geometry of a small drawn wire against a calculation, extracted figures just inside and just past the factor of 2 in both directions, and a missing or garbled netlist, a net missing from the netlist or the layout, a LEF without an edge capacitance and a missing technology file.
+
+``tests/capacitance.test`` (24 cases) draws two read drivers, the second upside down, joined in met1 with a long parallel run and a plate, and extracts them with ``mk/extraction.tcl`` at test time.
+Its cases cover the pairing of the flipped driver, a pair that agrees, ground capacitance just inside and just past 1% and past the 0.02 fF floor with either side the larger, a coupling pair just under and just over 0.1 fF, a removed coupling capacitor, a net on one side only, a net paired twice, the pending row present, absent and left over, the hierarchy-on report, and a missing, empty or garbled netlist or ``.ext`` file.
+
 Sign-off of the core
 ~~~~~~~~~~~~~~~~~~~~
 
