@@ -5,6 +5,7 @@ Before any design work the plan was reviewed by reviewers who had no part in it,
 The cases C1 to C4 come from a second reading of the plan, the finding D1 from drawing the first leaves, and A1 from a review of the changed plan.
 The two minor points on tap distance and latch timing and the findings S1 to S4 come from the review of the core, read-back and routed-block plan, and L1 from the second simulations of the library.
 E1 comes from the extraction study of the core, and B1 to B4 from the review of the body pins, top level and CI budget.
+T1 comes from drawing the second group of cells.
 Their rules are written into the cell descriptions, and each stays on the pending list until the part that it concerns exists.
 The table keeps each failing case with its severity, its fix and the test or run that covers it.
 
@@ -182,6 +183,11 @@ The table keeps each failing case with its severity, its fix and the test or run
      - minor
      - ``-noflatten`` is given to the hierarchical against schematic comparison alone, with every leaf but the tap. The tap's empty subcircuit may be flattened, and the judge checks that it holds no device. The hierarchical against flat comparison and the two parasitic ones keep their final result as the judge.
      - ``make hier-schematic`` (judged with ``--cells --empty inlat__tap_1``), ``make hier-flat``, ``make hier-flat-c`` and ``make hier-schematic-c`` in ``make study``, and the case extraction-cells-tap-device in ``tests/extraction.test``.
+   * - T1, taps meeting diagonally
+     - With inlat__inv_1, inlat__inv_4 and inlat__buf_2 added to the six central cells, the sign-off's abutment check pads its rows with taps, two of which meet diagonally across a shared rail. inlat__tap_1 takes psdm down to the VGND edge and nsdm up to the VPWR edge over its whole width, so the implants of the two taps meet corner to corner and fail the 0.38 um width and space rules of nsdm and psdm. Filler taps in a routed block can meet the same way.
+     - serious
+     - Not fixed yet. A tap that survives it needs the template changed: implants 0.19 um past both rails in every cell, bands of each rail's own implant in the tap with its substrate tie raised to y = 0.315 to 0.735 um, and no pfet below y = 1.365 um within 0.485 um of a cell's side edge, because Magic bridges psdm across gaps under 0.38 um. inlat__pgen_1 and inlat__dfxtp_1 break the last rule, so the change reaches two central cells and wants its own review.
+     - plan:miss:tap_diagonal. In a copy of the project, the changed tap and implants passed drc and abutment on the six central cells and the three new ones, and the template deck then found the bridged psdm beside inlat__pgen_1 and inlat__dfxtp_1. The five new cells stand on the pending list, drawn but not signed off.
 
 CI time on two cores
 --------------------

@@ -1,0 +1,14 @@
+`timescale 1ns / 1ps
+
+module inlat__inv_4 (
+    input A,
+    output Y,
+    inout VGND,
+`ifdef USE_POWER_PINS
+    inout VNB,
+    inout VPB,
+`endif
+    inout VPWR
+);
+    assign Y = ~A;
+endmodule
