@@ -521,8 +521,8 @@ The hand figure leaves out the side coupling to the neighbouring bitlines and CL
 Without its li1 the hand figure would be 2.76 fF, a ratio of 2.56, so the li1 of the flop's output and of the latch pins must be counted for the figure to stand.
 ``tests/bitline.test`` (13 cases) checks the geometry of a small drawn wire against a calculation, extracted figures just inside and just past the factor of 2 in both directions, and a missing or garbled netlist, a net missing from the netlist or the layout, a LEF without an edge capacitance and a missing technology file.
 
-``tests/capacitance.test`` (24 cases) draws two read drivers, the second upside down, joined in met1 with a long parallel run and a plate, and extracts them with ``mk/extraction.tcl`` at test time.
-Its cases cover the pairing of the flipped driver, a pair that agrees, ground capacitance just inside and just past 1% and past the 0.02 fF floor with either side the larger, a coupling pair just under and just over 0.1 fF, a removed coupling capacitor, a net on one side only, a net paired twice, the pending row present, absent and left over, the hierarchy-on report, and a missing, empty or garbled netlist or ``.ext`` file.
+``tests/capacitance.test`` (25 cases) draws two read drivers, the second upside down, joined in met1 with a long parallel run and a plate, and extracts them with ``mk/extraction.tcl`` at test time.
+Its cases cover the pairing of the flipped driver, a pair that agrees, ground capacitance just inside and just past 1% and past the 0.02 fF floor with either side the larger, a coupling pair just under and just over 0.1 fF, a removed coupling capacitor, a net on one side only, a net paired twice, the pending row present, absent and left over, the hierarchy-on report, a flat netlist without the flat cell's subcircuit, and a missing, empty or garbled netlist or ``.ext`` file.
 
 Sign-off of the core
 ~~~~~~~~~~~~~~~~~~~~

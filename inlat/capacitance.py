@@ -487,9 +487,8 @@ def study(arguments):
     errors += net_errors
 
     flat_cells = netlist(arguments.flat_netlist)
-    flat_top = arguments.flat if arguments.flat in flat_cells else next(iter(flat_cells))
-    flat_capacitors, flat_names = flattened(flat_cells, flat_top)
-    for item in flat_cells[flat_top]["instances"]:
+    flat_capacitors, flat_names = flattened(flat_cells, arguments.flat)
+    for item in flat_cells[arguments.flat]["instances"]:
         flat_names.update(item[1])
 
     # every net of each side pairs with exactly one of the other
@@ -533,6 +532,7 @@ def study(arguments):
                 len(pairs), len(forward), " ".join(sorted(ground_flat)))
     lines = summary_lines(rows, title)
 
+    detail = []
     if arguments.hierarchical:
         on_cells = netlist(arguments.hierarchical)
         on_capacitors, on_names = flattened(on_cells, arguments.top)
@@ -550,7 +550,7 @@ def study(arguments):
         lines += on_lines[:on_lines.index("misses:") if "misses:" in on_lines else len(on_lines)]
         named = [row for row in on_rows if row[0] != "coupling" and not GENERATED.match(row[1])]
         lines += ["nets with labels:"] + table_lines(named)[1:]
-        lines += ["", "hierarchy on, every compared net and pair:"] + table_lines(on_rows)
+        detail = ["", "hierarchy on, every compared net and pair:"] + table_lines(on_rows)
 
     misses = sum(1 for row in rows if row[5])
     if arguments.pairs:
@@ -558,11 +558,10 @@ def study(arguments):
             stream.write("".join("{} {}\n".format(hier, flat) for hier, flat in sorted(forward.items())))
     if arguments.table:
         with open(arguments.table, "w") as stream:
-            stream.write("\n".join(table_lines(rows) + [""] + lines) + "\n")
+            stream.write("\n".join(table_lines(rows) + [""] + lines + detail) + "\n")
     if arguments.summary:
-        cut = lines.index("hierarchy on, every compared net and pair:") if "hierarchy on, every compared net and pair:" in lines else len(lines)
         with open(arguments.summary, "w") as stream:
-            stream.write("\n".join(lines[:cut]).rstrip("\n") + "\n")
+            stream.write("\n".join(lines).rstrip("\n") + "\n")
     print("\n".join(lines[:lines.index("largest differences in fF:")]))
     print("capacitance: {} devices, {} nets paired; {} of {} compared figures missed".format(
         len(pairs), len(forward), misses, len(rows)))

@@ -7,12 +7,10 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root inlat template.tcl]
 source [file join $root inlat verilog.tcl]
 
+namespace path ::tcl::mathfunc
+
 # an input slew of 0.08 ns and a load of 5 fF, the middle of the tables
 set point {3 3}
-
-proc slowest {values} {
-    return [tcl::mathfunc::max {*}$values]
-}
 
 # area, largest input capacitance, and at the point the slowest delay and
 # transition over every arc and edge, and the largest energy of an arc, the
@@ -64,9 +62,9 @@ proc figures {library cell} {
             error "cell $cell holds \"$value\" where an area or capacitance must be"
         }
     }
-    return [dict create area $area capacitance [expr {1000 * [slowest $capacitances]}] \
-                delay [expr {1000 * [slowest $delays]}] transition [expr {1000 * [slowest $transitions]}] \
-                energy [expr {1000 * [slowest $energies]}]]
+    return [dict create area $area capacitance [expr {1000 * [max {*}$capacitances]}] \
+                delay [expr {1000 * [max {*}$delays]}] transition [expr {1000 * [max {*}$transitions]}] \
+                energy [expr {1000 * [max {*}$energies]}]]
 }
 
 lassign $argv ours kit

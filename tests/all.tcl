@@ -47,7 +47,7 @@ while {$running > 0 || [llength $queue]} {
 }
 
 # a file that ends without its counts, or exits abnormally with none
-# failed, counts as one failure
+# failed, counts as one failure, and a skipped test as a failed one
 set passed 0
 set failed 0
 foreach file $files {
@@ -63,8 +63,11 @@ foreach file $files {
         puts "$name: $status($file) with no test failed"
         incr failed
     }
+    if {$skipped > 0} {
+        puts "$name: $skipped skipped, which count as failed"
+    }
     incr passed $file_passed
-    incr failed $file_failed
+    incr failed [expr {$file_failed + $skipped}]
 }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

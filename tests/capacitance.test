@@ -211,6 +211,9 @@ test capacitance-empty-netlist "an empty netlist fails" -body {
 test capacitance-garbled-netlist "a capacitor with no number fails" -body {
     verdict [study --hier [variant garbled {append_line "C992 A Y big"}]]
 } -match glob -result {1 {capacitance: FAIL, garbled.spice:*: 'big' is not a capacitance}}
+test capacitance-flat-top "a flat netlist without the flat cell's subcircuit fails" -body {
+    verdict [study --flat-netlist [file join $out inlat_case_pair_hoff_c.spice]]
+} -result {1 {capacitance: FAIL, the netlist has no subcircuit inlat_case_pair_flat}}
 test capacitance-missing-ext "a missing .ext file fails" -body {
     set folder [file join $scratch no_leaf]
     file delete -force $folder

@@ -21,6 +21,9 @@ test runner-failure "a failing test fails the run" -body {
 test runner-crash "a file that stops before its counts is a failure" -body {
     run_folder crash
 } -result {1 {2 passed, 1 failed}}
+test runner-skipped "a skipped test counts as a failed one" -body {
+    run_folder skipped
+} -result {1 {1 passed, 1 failed}}
 test runner-empty "a folder without a test file fails" -body {
     run_folder none
 } -match glob -result {1 {all.tcl: no test file in *}}

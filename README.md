@@ -34,7 +34,7 @@ make test
 
 `make` builds every view: schematic netlists, Magic layouts and LEF of the leaves, the word row (`make macro` builds the row alone), the GDS of each (`make gds`), the read-back of the core (`make readback`, in `build/readback`), the netlists of `signoff extract`, the Liberty libraries (`make lib`, in `build/lib`), the Verilog models (`make verilog`, in `build/verilog`, from the committed typical library) and the routed block (`make block`, in `build/block`). `lib/` and `verilog/` hold the committed copies, which `signoff run` holds equal to the rebuilt ones. Build output goes to `build/`.
 
-`make second` runs the second simulations alone. `make test` runs the project's own tests (`tclsh tests/all.tcl`, each test file in its own tclsh, as many at once as the machine has cores), the second simulations among them, then the template deck on the GDS of every leaf, the word row and the routed block (`make deck`), then the read-back's audits (`make audits`: `digest-audit`, `label-audit` and `read-scan`), then the extraction study (`make study`: `feedback-report`, `hier-flat`, `hier-schematic`, `hier-flat-c`, `hier-schematic-c` and `capacitance`), and then `signoff run` on every configuration: `signoff/inlat_cells.toml` for the leaves and the routed block, and `signoff/inlat_rf8x8.toml` for the macro, which holds the read-back word row and core so far.
+`make second` runs the second simulations alone. `make test` runs the project's own tests (`tclsh tests/all.tcl`, each test file in its own tclsh, as many at once as the machine has cores; a skipped test, or a file that ends without its counts, fails the run), the second simulations among them, then the template deck on the GDS of every leaf, the word row and the routed block (`make deck`), then the read-back's audits (`make audits`: `digest-audit`, `label-audit` and `read-scan`), then the extraction study (`make study`: `feedback-report`, `hier-flat`, `hier-schematic`, `hier-flat-c`, `hier-schematic-c` and `capacitance`), and then `signoff run` on every configuration: `signoff/inlat_cells.toml` for the leaves and the routed block, and `signoff/inlat_rf8x8.toml` for the macro, which holds the read-back word row and core so far.
 
 CI runs `.ci/run`, which installs the Debian packages that a fresh machine lacks, checks that the EDA tools and `signoff` are on `PATH`, prints `signoff/pending` and runs `make test`, with the seconds since its start at the head of every line, from which the time of each part is read.
 
