@@ -62,7 +62,7 @@ WP and WPB must always be complementary, which the sign-off configuration states
 Q is the storage node itself.
 A transmission gate (MN1 on WP, MP1 on WPB) joins it to D, and an inverter (MN4, MP4) makes its complement inverse.
 The keeper that holds Q from inverse has a pull-down stack clocked by WPB (MN2, MN3) and a pull-up of two pfets in series, both on inverse (MP2, MP3).
-While the bit is written, the pull-down is off, so writing a 1 meets no keeper at all.
+While WPB is low the pull-down is off, so a 1 written then meets no keeper at all.
 Writing a 0 meets only the two series pfets, which the transmission gate's nfet overcomes several times over, so the write is ratioed only in that direction and with a wide margin.
 The cell contains 8 transistors, all 0.42/0.15 um, and its internal nets are inverse, keep_up and keep_down.
 
@@ -212,8 +212,8 @@ The EN pin is a contact above the NAND's last gate.
 
    * - Corner
      - Pulse at the far latch (ps)
-     - Least write pulse, 1 and 0 (ps)
-     - Margin
+     - Least write pulse, 1 and 0, with ideal complementary WP and WPB of 20 ps ramps and an ideal D (ps)
+     - Margin, the pulse over that least write pulse
      - End after falling CLK (ns)
    * - tt_025C_1v80
      - 575.7
@@ -232,8 +232,12 @@ The EN pin is a contact above the NAND's last gate.
      - 0.71
 
 The latch bit of the transmission-gate design writes in less than half the time of the first C2MOS bit (245 ps at ss), so the margin is much larger than the 1.3 that the row asks for.
+In a word row WPB lags WP by an inverter delay, so the latch there needs a longer pulse than the table's and the margin is smaller.
 
-The Verilog model gives a pulse of 0.56 ns after each falling edge of CLK with EN high, the typical width above.
+The two Verilog models give pulses of different widths after each falling edge of CLK with EN high.
+The functional model ``cells/inlat__pgen_1/inlat__pgen_1.v`` holds WP high for its parameter PULSE_NS, 0.56 ns, the typical width of the pulse bench as committed in 4b39ae5.
+The model with delays, ``verilog/inlat__pgen_1.v``, clears WP FALL_NS less RISE_NS after the edge, and its specify block delays the rise of WP by RISE_NS and its fall by FALL_NS (case verilog-pulse of ``tests/verilog.test``).
+With or without the specify block, WP is therefore high for the typical library's CLK to WP cell_fall less its cell_rise at the middle of the table, 1.000 less 0.222 ns as committed.
 Its Liberty entry gives its pins, area, capacitances and the CLK to WP and WPB arcs, the two edges of each pulse after the falling edge of CLK. Its output is a pulse with no static function, so its bench stands in for the logic and arc checks of the sign-off.
 
 inlat__dfxtp_1 and inlat__dfxtp_2
@@ -310,12 +314,15 @@ An inverter makes first_bar from first.
 The nfet of the second stage that first drives lies at VGND, below the clocked nfet.
 Its channel therefore stays near VGND when second falls at a capturing edge, and does not draw first down with it while first floats.
 
-While CLK is high, both held nodes keep their value for any time, whatever D does.
+At tt, ss and ff both held nodes keep their value while CLK is high, whatever D does.
 After a captured 1, first is low and is held there by the keeper, because first_bar is high and CLK is high, and second floats high.
 After a captured 0, second is low and is driven low through the second stage, because first stays high.
 The pull-down of the first stage passes through an nfet gated by second, so once second has fallen D can no longer discharge first, and first floats high.
-A node that floats high can only rise, because the off pfets above it leak more than the off nfets below it, and the 1 us high stop of the retention bench holds the extracted flops to this.
-The third stage is driven while CLK is high and dynamic while CLK is low, so only the low phase is limited in time.
+At those corners a node that floats high can only rise, because the off pfets above it leak more than the off nfets below it, and the 1 us high stop of the retention bench holds the extracted flops to this at 125 C.
+At the sf corner (slow pfets, fast nfets) at 125 C the off nfets leak more, and a flop that captured 0 loses it when CLK stays high much longer than the retention bench's 1 us.
+first then drifts down until first_bar turns its keeper on, which discharges first, second floats and is leaked up, and the third stage flips Q.
+This case is failing (plan:miss:flop_high_stop).
+The third stage is driven while CLK is high and dynamic while CLK is low.
 
 The keepers cannot fight a normal capture.
 The keeper of first is off while CLK is low, so it never opposes D while the first stage is transparent.
@@ -323,7 +330,7 @@ Its gate first_bar is a static inverse of first, settled from D before the edge,
 The nfet gated by second only ever removes a discharge path of first, and it is on through the whole low phase and at the edge, because second is precharged high then.
 
 The longest low phase of CLK is 20 ns, which is a 25 MHz minimum clock at 50% duty.
-A high phase may last any time.
+A high phase is limited as well, and a clock must not be stopped high for long.
 The retention bench stops CLK for 24 ns in each phase, 20% beyond the limit, and for 1 us high, at 125 C.
 Its largest excursions come from the capturing edge, through the couplings of the floating nodes, rather than from leakage during the stop.
 

@@ -87,6 +87,8 @@ The header gives all four a voltage_map.
 
 inlat__latch_1 is a latch on the pair WP and WPB, with ``WP&!WPB`` as enable, and WPB moves with WP in every run.
 Its D to Q arc is taken with the latch open, its WP to Q arc as the latch opens, and its setup and hold against the falling edge of WP.
+The capacitance of D is taken with the latch closed (its quiet level, WP low), and an open latch also loads D with its storage node Q, which the library does not give.
+STA is therefore optimistic for a driver that switches D while the latch is open, which the macro never does, because its bitlines change only while their latches are closed.
 inlat__rdrv_1 has Z as a three-state output of ``!A`` that is off while SELB is high, with its enable and disable arcs.
 The flops have setup, hold and minimum pulse width on CLK.
 inlat__pgen_1 has pins, area, capacitances and its CLK to WP and WPB arcs after the falling edge of CLK, cell_rise and cell_fall of a pin being the two edges of its pulse, while its bench stands in for the logic and arc checks.

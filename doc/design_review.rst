@@ -188,6 +188,11 @@ The table keeps each failing case with its severity, its fix and the test or run
      - serious
      - Not fixed yet. A tap that survives it needs the template changed: implants 0.19 um past both rails in every cell, bands of each rail's own implant in the tap with its substrate tie raised to y = 0.315 to 0.735 um, and no pfet below y = 1.365 um within 0.485 um of a cell's side edge, because Magic bridges psdm across gaps under 0.38 um. inlat__pgen_1 and inlat__dfxtp_1 break the last rule, so the change reaches two central cells and wants its own review.
      - plan:miss:tap_diagonal. In a copy of the project, the changed tap and implants passed drc and abutment on the six central cells and the three new ones, and the template deck then found the bridged psdm beside inlat__pgen_1 and inlat__dfxtp_1. The five new cells stand on the pending list, drawn but not signed off.
+   * - F1, sf high stop
+     - At sf and 125 C off nfets leak more, and a flop loses a captured 0 when CLK stays high far beyond 1 us.
+     - serious
+     - Not fixed; R1 and C1 hold at tt, ss and ff.
+     - plan:miss:flop_high_stop
 
 CI time on two cores
 --------------------
