@@ -236,9 +236,8 @@ In a word row WPB lags WP by an inverter delay, so the latch there needs a longe
 
 The two Verilog models give pulses of different widths after each falling edge of CLK with EN high.
 The functional model ``cells/inlat__pgen_1/inlat__pgen_1.v`` holds WP high for its parameter PULSE_NS, 0.56 ns, the typical width of the pulse bench as committed in 4b39ae5.
-The model with delays, ``verilog/inlat__pgen_1.v``, clears WP FALL_NS less RISE_NS after the edge, and its specify block delays the rise of WP by RISE_NS and its fall by FALL_NS (case verilog-pulse of ``tests/verilog.test``).
-With or without the specify block, WP is therefore high for the typical library's CLK to WP cell_fall less its cell_rise at the middle of the table, 1.000 less 0.222 ns as committed.
-Its Liberty entry gives its pins, area, capacitances and the CLK to WP and WPB arcs, the two edges of each pulse after the falling edge of CLK. Its output is a pulse with no static function, so its bench stands in for the logic and arc checks of the sign-off.
+The model with delays, ``verilog/inlat__pgen_1.v``, holds WP high for FALL_NS less RISE_NS, with or without its specify block, which moves both edges by RISE_NS (case verilog-pulse of ``tests/verilog.test``): the typical library's CLK to WP cell_fall less its cell_rise at the middle of the table, 1.000 less 0.222 ns as committed.
+The cell's Liberty entry gives its pins, area, capacitances and the CLK to WP and WPB arcs, the two edges of each pulse after the falling edge of CLK. Its output is a pulse with no static function, so its bench stands in for the logic and arc checks of the sign-off.
 
 inlat__dfxtp_1 and inlat__dfxtp_2
 ---------------------------------
